@@ -1,0 +1,30 @@
+.subckt readout vdd vss ibias clk en_in spl snl top rst rstb up dn lclk lrstb en enb
+xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
+xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb clock_gen
+xsrc vdd vss top icol en enb column_source
+xgm vdd vss spl snl sump sumn igm vcm en enb gm_fc
+xint1 vdd vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
+xint2 vdd vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
+xcmpu vdd vss ck x2p x2n x1p x1n vqh vql up upb en strongarm
+xcmpd vdd vss ck x2n x2p x1n x1p vqh vql dn dnb en strongarm
+xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
+
+* ESTIMATED WIRE LOADS
+* Metal2/3 at about 0.2 fF/um over the readout's 150 um height, plus vias.
+cw_sump sump vss 15f
+cw_sumn sumn vss 15f
+cw_x1p x1p vss 20f
+cw_x1n x1n vss 20f
+cw_x2p x2p vss 20f
+cw_x2n x2n vss 20f
+cw_vcm vcm vss 40f
+cw_p1 p1 vss 40f
+cw_p1b p1b vss 40f
+cw_p2 p2 vss 40f
+cw_p2b p2b vss 40f
+cw_ck ck vss 30f
+cw_up up vss 20f
+cw_dn dn vss 20f
+cw_rst rst vss 40f
+cw_rstb rstb vss 40f
+.ends readout
