@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
+by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3.
+Each row gives the failing case, its severity, the fix (or the reason for none), and the test or run that covers it.
+"Open" means the covering run is not part of the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Long-channel NMOS leaks 20 to 50 nA per square at ff_hot with its gate at 0 V, and int1's floating first stage
+       turns its PMOS output stage on: 1.0 to 2.0 uA in power-down against 1 uA.
+     - Serious
+     - Every bias branch has a minimum-length series switch, every PMOS gate driven by a signal or CMFB node is pulled
+       to VDD, and digital-style blocks stack their off devices. Each block has a leakage budget at ff_hot.
+     - ``powerdown`` bench, every corner, each block's current printed.
+   * - R2
+     - The decimator's leakage (2 to 3 uA a column at ff_hot) is invisible to a d_cosim bench.
+     - Serious
+     - The logic sits behind ``logic_switch``, a stacked PMOS header with NMOS clamps on KEY and KEY_VALID, so its
+       leakage is bounded by the header's off current.
+     - ``powerdown`` bench (header at transistor level); logic reset test in Icarus.
+   * - R3
+     - column_word was booked at half its cost, and a one-column bench stalls the sequencer with 15 idle decimators.
+     - Serious
+     - Column-enable mask in the sequencer; column_word cells of at least 1 mV except one 0.5 mV pair; CI wall time
+       printed by ``.ci/run``.
+     - ``column`` and ``column_word`` benches; ``.ci/run`` wall time.
+   * - R4
+     - model_agreement had no transistor figure in its bench.
+     - Serious
+     - The model bench will also run the column deck cut to wake plus the 2 mV row at its own corner.
+     - Open: the model bench is not built yet.
+   * - R5
+     - int1_pm was judged on the schematic.
+     - Serious
+     - gm_fc and int1 get their layout keys once drawn, so ``frontend_loops`` simulates their extraction. Its loop-gain
+       method uses cell ports only, so the same deck serves the extracted netlist.
+     - Open: the layout is not drawn yet.
+   * - R6
+     - With int2 one period behind, k = 0.5 puts the loop's poles on the unit circle.
+     - Minor
+     - Behavioural loop with the circuit's phase timing run first; k = 1, a2 = 0.5, Vq = 25 mV.
+     - ``python3 -m tools.loop_constants`` (design notes); ``tests/test_loop.py``.
+   * - R7
+     - B holds only for abs(dV) below 0.9 u_fs, and x2[n] pairs with c2[n-1].
+     - Minor
+     - T = B + 1 + noise margin = 6; S = 4 equal decisions cover the overload range.
+     - RTL bench with cells at 0.85, 0.95 and 1.05 u_fs (``tests/rtl``).
+   * - R8
+     - A PMOS-input int2 at 0.35 V has no tail headroom at ss_cold.
+     - Minor
+     - NMOS-input int2; its op-amp inputs sit at 0.55 VDD from a local divider, because vcm follows VDD and is only
+       0.495 V at ss_cold. Reset shorts X2P to X2N with the Ci plates at their common modes.
+     - ``int2_loops`` and ``column`` at ss_cold.
+   * - R9
+     - Shorting C1 ties the Gm's and int1's common-mode loops together at each reset.
+     - Minor
+     - int1 resets differentially: SUMP to SUMN, X1P to X1N, and its first-stage outputs to each other.
+     - ``column`` bench at every corner.
+   * - R10
+     - A 0.13 um comparator input at 0.55 V takes about 6 ns to decide at ss_cold.
+     - Minor
+     - Longer input devices, a 10 ns decision budget at ss_cold, one latched v for the DAC and the decimator.
+     - Comparator decision time 0.85 ns at ss_cold (schematic, scratch deck); ``column`` at ss_cold.
+   * - R11
+     - The noise estimate was below the input pair's own floor.
+     - Minor
+     - Restated at 10 to 17 nV/rtHz; the model takes its noise from .noise.
+     - Open: the model bench is not built yet.
+   * - R12
+     - Bridge sigma is 2.7 mV, and a 2 uA DAC would give u_fs = 8 mV.
+     - Minor
+     - DAC of 1 uA, u_fs about 4 mV.
+     - ``offset`` bench prints bridge_mv and each sample's u_fs.
+   * - R13
+     - Row 0 selected twice at wake-up.
+     - Minor
+     - Select phases only for rows 1 to 19.
+     - RTL bench (row order); ``column_word`` word order.
+   * - R14
+     - VDD ramp with EN high starts the logic at random.
+     - Minor
+     - EN must be low while VDD ramps; the logic's reset is released by clock_gen after the header is on.
+     - RTL reset test in Icarus.
+   * - S1
+     - The unstable-bit count has no enrolled reference, so a bit whose offset drifts with temperature passes.
+     - Serious
+     - The model will enrol each die at 27 C and 1.2 V and count a bit unstable if any evaluation at the temperature
+       and supply limits differs, with offset drift from the mismatch samples.
+     - Open: the model bench is not built yet; listed in signoff/pending.
+   * - S2
+     - A zero-input offset over 64 periods hides the reset error that decides short conversions.
+     - Serious
+     - int1 also shorts its first-stage outputs in reset. The offset bench prints the X1 start error and the input at
+       which the stop rule flips each sample's bit.
+     - ``offset`` bench: x1_start_mv and stop_threshold_mv per sample.
+   * - S3
+     - A finished column keeps integrating into overload while other columns convert.
+     - Serious
+     - Each column holds its own integrators in reset from its stop until the next row converts.
+     - RTL bench; ``column`` bench shows the reset rising at each stop. A transistor case with a large cell, a long
+       wait and a weak cell of opposite sign is listed in signoff/pending.
