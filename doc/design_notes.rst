@@ -26,3 +26,66 @@ plus one count because x2[n] pairs with c2[n-1], plus one count of noise margin.
 S = 4 equal nonzero decisions. The longest run of decisions against the sign of the input is one period over
 -1.5 to +1.5 u_fs, including X1 starting 30 mV off after a reset, so S = 4 leaves three periods of margin. With
 these constants the behavioural loop decides a 0.5 mV cell in 9 periods and a 2 mV cell in 4.
+
+Simulation rate
+---------------
+
+The first column run did not finish within 20 minutes. A 0.3 us cut of the deck took 91 s with reltol = 1e-4 and a
+0.1 ns print step, which ngspice also takes as its largest time step. With the default reltol of 1e-3 and a 1 ns
+step it took 30 s, and the PSP model evaluations were 85% of the time (replacing the 80 rppd of the column by ideal
+resistors saved only 8%). The project's [spice] options now keep method=gear alone, the column decks use a 1 ns
+step, and the column benches carry no logic output buffers or header, which the powerdown bench simulates. At
+this rate the column bench takes about 7 minutes at tt and column_word about 24 minutes with other runs sharing
+the machine, past the 10-minute aim for one run.
+
+Front end
+---------
+
+- A single 40 um PMOS finger gave 3.8 uA where 20 uA was expected, and mirrors with unequal finger widths were off
+  by about 40%. Wide single fingers in this kit carry much more current per width than narrow ones. Every finger
+  is now 10 um or less, and every mirror uses copies of its diode's finger.
+- One side of the Gm's CMFB pair drained to VDD and the other into a diode, and the drain-voltage difference moved
+  the summing nodes' common mode by 20 mV. A matching diode was added on the other side, in int1 too.
+- X1's common mode drifted by 26 mV at ss_cold and ff_hot because int1's fixed loads did not track its tail. The
+  CMFB pair and its tail are now scaled copies of the input pair and tail, and the loads come from the CMFB diodes.
+- The Gm's sinks or cascodes left saturation at ss_cold or ff_hot. The cascode bias came from a diode stack that
+  followed the NMOS threshold, which moves by 65 mV over the corners. It now comes from a triode copy of a sink and a
+  weak diode, which follow the sinks' overdrive.
+- The Gm's CMFB loop had 39 degrees of margin, from the pole at the gates of 2 um long loads. The loads are 1 um long.
+- int1's CMFB margin fell to 48 degrees with a 0.3 pF Miller capacitor. One fifth of each load is now driven from the
+  reference diode, which lowers the loop gain.
+- A 1.7 kohm nulling resistor left the zero far from the second pole; at 2.6 kohm the margin rose to 80-88 degrees.
+- The Gm's output resistance is 5.6 to 5.9 Mohm a side, short of the planned 10 Mohm, because the NMOS cascode has
+  only 0.5 V at ss_cold. The leak it causes is under 0.1 nA, below 0.1% of a 0.5 mV signal.
+- ngspice's .noise returned no device noise for the kit's PSP transistors in a scratch run. The model's noise
+  estimate must check this before it is trusted.
+
+Second integrator and comparator
+--------------------------------
+
+- int2's tail was in triode at ss_cold (0.06 V), because vcm follows VDD. The op-amp's inputs now sit at 0.55 VDD
+  from a local divider that a PMOS switch opens in power-down. Without that switch the divider held the shared
+  footer's source at 1.25 V and int2 leaked 215 nA.
+- With the CMFB acting on the first-stage loads, the output common mode coupled through Ci into the summing nodes and
+  back through the tail, a positive loop. The CMFB now drives part of the output sinks, the first stage has its own
+  resistive common-mode feedback, and the tail is 2 um long.
+- A reference-injection common-mode measurement read 6 to 12 degrees high against an exact break; the bench now
+  breaks the loop at a copy of the sense device.
+- The comparator had 14 mV of hysteresis, because the SR latch loaded its two latch nodes differently depending on
+  the stored bit. Inverter buffers and a NOR latch removed it.
+- The threshold came out at 22.8 mV with a half-size threshold pair, since its 50 mV input compresses its share of
+  the current. The pair is 0.55 of the X2 pair.
+- With ck held high in power-down the latch nodes floated. PMOS pull-ups gated by en hold them.
+
+Clock, rows and logic
+---------------------
+
+- d_cosim hung with a 42-bit output port, because the Icarus interface holds each port in one 32-bit vector. The
+  wrapper has a 22-bit and a 20-bit output port.
+- The wake-up came out 5 periods short in co-simulation. An adc_bridge with in_low below in_high gives X while the
+  clock crosses between them, and Icarus counts 0 to X and X to 1 as two rising edges. Every bridge into d_cosim has
+  in_low = in_high = VDD/2.
+- clock_gen leaked 71 nA at ff_hot in its first cut. Every PMOS that is off in power-down is now 0.18 um long
+  (45 nA); off NMOS are stacked at minimum length, since a 0.26 um NMOS leaks four times more than a 0.13 um one here.
+- The control logic maps to about 205 cells a column rather than 150, about 1.4 mA at 20 MHz, so the logic header's
+  devices grew from 160 um to 200 um to keep the drop under 39 mV at ss_cold.
