@@ -9,31 +9,22 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from bridgekey.loop import Loop, decide, states  # noqa: E402
-from bridgekey.trace import TraceError, crossings, load_wrdata, mean_between, value_at  # noqa: E402
+from bridgekey.trace import TraceError, crossings, load_wrdata, mean_between, value_at, vote, windows  # noqa: E402
 
 PERIOD = 50e-9
 VECTORS = ("time", "lclk", "rst", "up", "dn", "x1", "dv", "bridge")
 
 
-def vote(wave, when, half):
-    return int(value_at(wave["time"], wave["up"], when) > half) - int(value_at(wave["time"], wave["dn"], when) > half)
-
-
 def conversions(wave, vdd):
     """(release, stop, votes, vote at the dropped edge) of every conversion, with v sampled at each lclk edge
     between release and stop."""
-    time, half = wave["time"], vdd / 2
-    clock = crossings(time, wave["lclk"], half)
-    releases = crossings(time, wave["rst"], half, rising=False)
-    stops = crossings(time, wave["rst"], half, rising=True)
+    half = vdd / 2
+    clock = crossings(wave["time"], wave["lclk"], half)
     found = []
-    for start in releases:
-        later, dropped = stops[stops > start], clock[clock < start]
-        if not len(later):
-            break
-        edges = clock[(clock > start) & (clock < later[0])]
+    for start, stop, edges in windows(wave, vdd):
         votes = np.array([vote(wave, edge, half) for edge in edges], dtype=int)
-        found.append((start, later[0], votes, vote(wave, dropped[-1], half) if len(dropped) else 0))
+        dropped = clock[clock < start]
+        found.append((start, stop, votes, vote(wave, dropped[-1], half) if len(dropped) else 0))
     return found
 
 

@@ -52,6 +52,23 @@ def mean_between(time, signal, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
+def vote(wave, when, half):
+    """The decision held at a time: +1 on up, -1 on dn, 0 on neither."""
+    return int(value_at(wave["time"], wave["up"], when) > half) - int(value_at(wave["time"], wave["dn"], when) > half)
+
+
+def windows(wave, vdd):
+    """(release, stop, clock edges between them) of every conversion that ends within the trace."""
+    time, half = wave["time"], vdd / 2
+    clock = crossings(time, wave["lclk"], half)
+    stops = crossings(time, wave["rst"], half, rising=True)
+    for start in crossings(time, wave["rst"], half, rising=False):
+        later = stops[stops > start]
+        if not len(later):
+            return
+        yield start, later[0], clock[(clock > start) & (clock < later[0])]
+
+
 @dataclass
 class Conversion:
     row: int
@@ -72,25 +89,16 @@ def conversions(wave, vdd, rows, settle=5e-9):
         if name not in wave:
             raise TraceError(f"vector {name} missing")
     time, half = wave["time"], vdd / 2
-    clock = crossings(time, wave["lclk"], half)
-    releases = crossings(time, wave["rst"], half, rising=False)
-    stops = crossings(time, wave["rst"], half, rising=True)
     found = []
-    for start in releases:
-        later = stops[stops > start]
-        if not len(later):
-            break
-        stop = later[0]
-        edges = clock[(clock > start) & (clock < stop)]
+    for start, stop, edges in windows(wave, vdd):
         middle = (start + stop) / 2
         selected = [row for row in rows if value_at(time, wave[f"row{row}"], middle) > half]
         if len(selected) != 1:
             raise TraceError(f"conversion at {start * 1e6:.3f} us has {len(selected)} rows selected")
         row = selected[0]
-        votes = [int(value_at(time, wave["up"], edge) > half) - int(value_at(time, wave["dn"], edge) > half) for edge in edges]
         first, second = 0, 0
-        for vote in votes:
-            first += vote
+        for decision in (vote(wave, edge, half) for edge in edges):
+            first += decision
             second += first
         bit = int(value_at(time, wave[f"key{row}"], min(stop + settle, time[-1])) > half)
         found.append(Conversion(row, start, stop, len(edges), bit, mean_between(time, wave["dv"], start, stop), second))
