@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column rtl test test-python test-rtl signoff loop clean
+.PHONY: all column column-wait rtl test test-python test-rtl signoff loop clean
 
 all: column
 
@@ -8,6 +8,11 @@ all: column
 column: rtl
 	signoff sim signoff/bridgekey.toml column --corner tt
 	@grep '^row ' build/signoff/bridgekey.sim.column/spec/column/tt/post.log
+
+# A column that stops early and waits 128 periods in reset; about 17 minutes a corner, outside CI.
+column-wait: rtl
+	signoff sim signoff/bridgekey.toml column_wait --corner $(or $(CORNER),ss_cold)
+	@grep '^row ' build/signoff/bridgekey.sim.column_wait/spec/column_wait/*/post.log
 
 rtl:
 	$(MAKE) -C rtl cosim

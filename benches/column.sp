@@ -1,11 +1,12 @@
 column: wake-up and three test cells of one column, whole readout on transistors with the logic co-simulated
 * Row 0 holds a +2 mV cell, row 1 +0.5 mV and row 2 -0.5 mV; the other rows are balanced and wait.
-* Test cells lengthen or shorten one rppd leg, sized for their nominal dV at ss_cold, where the bridge voltage is
-* highest, so that |dV| is no larger at any other corner. column_post.py prints the actual dV of each cell.
+* Test cells lengthen or shorten one rppd leg, sized for their nominal dV at tt, where the column source gives the
+* highest bridge voltage, so that |dV| is no larger at any other corner. column_post.py prints each cell's dV.
 .param t_en=200n
-.param dl0=-0.0575u dl1=-0.01437u dl2=0.01437u
+.param dl0=-0.0636u dl1=-0.01603u dl2=0.01603u
 .param dl3=0 dl4=0 dl5=0 dl6=0 dl7=0 dl8=0 dl9=0 dl10=0 dl11=0 dl12=0 dl13=0 dl14=0 dl15=0 dl16=0 dl17=0 dl18=0 dl19=0
 .include column_rig.spice
+.model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col.vvp"]
 
 .control
 set wr_singlescale

@@ -18,13 +18,12 @@ ren en_src en_in 200
 xcol vdd vss vddr ibias clk en_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 rst_in rstb_in up dn lclk lrstb en enb spl snl top column dl0={dl0} dl1={dl1} dl2={dl2} dl3={dl3} dl4={dl4} dl5={dl5} dl6={dl6} dl7={dl7} dl8={dl8} dl9={dl9} dl10={dl10} dl11={dl11} dl12={dl12} dl13={dl13} dl14={dl14} dl15={dl15} dl16={dl16} dl17={dl17} dl18={dl18} dl19={dl19}
 
 * CONTROL LOGIC
-* The RTL runs in Icarus. Its inputs are sampled from the column's logic clock, reset release and latched decisions.
+* The RTL runs in Icarus, from the image that the deck's model card ctrl names. Its inputs are sampled from the column's logic clock, reset release and latched decisions.
 * Its outputs reach the row and reset drivers. Its key bits go to bench nodes that only the measurement reads; the
 * logic's header and output clamps are simulated in the powerdown bench.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model logic_inv d_inverter rise_delay=100p fall_delay=100p
-.model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col.vvp"]
 ain [dn up lrstb lclk] [dn_d up_d rstn_d clk_d] logic_in
 actrl [dn_d up_d rstn_d clk_d] [kv_d rst_d sel19_d sel18_d sel17_d sel16_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d key19_d key18_d key17_d key16_d key15_d key14_d key13_d key12_d key11_d key10_d key9_d key8_d key7_d key6_d key5_d key4_d key3_d key2_d key1_d key0_d] ctrl
 arstb rst_d rstb_d logic_inv

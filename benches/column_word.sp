@@ -1,10 +1,11 @@
 column_word: all 20 cells of one column converted in turn, whole readout on transistors with the logic co-simulated
 * Every cell is at least 1 mV but the 0.5 mV pair in rows 9 and 10, so that each row decides within about 15 periods.
-* Nominal dV in mV by row: +1.5 -1 +2 -1.2 +1 +3 -2.5 -1 +1.2 +0.5 -0.5 +1.8 -1.5 -1.1 +2.2 +1.3 -1.6 +1 -2 +1.4, sized at ss_cold like the column bench's cells.
+* Nominal dV in mV at tt by row: +1.5 -1 +2 -1.2 +1 +3 -2.5 -1 +1.2 +0.5 -0.5 +1.8 -1.5 -1.1 +2.2 +1.3 -1.6 +1 -2 +1.4, sized like the column bench's cells.
 .param t_en=200n
-.param dl0=-0.04311u dl1=0.02874u dl2=-0.05748u dl3=0.03449u dl4=-0.02874u dl5=-0.08622u dl6=0.07185u dl7=0.02874u dl8=-0.03449u dl9=-0.01437u
-.param dl10=0.01437u dl11=-0.05173u dl12=0.04311u dl13=0.03161u dl14=-0.06323u dl15=-0.03736u dl16=0.04598u dl17=-0.02874u dl18=0.05748u dl19=-0.04024u
+.param dl0=-0.04830u dl1=0.03220u dl2=-0.06440u dl3=0.03864u dl4=-0.03220u dl5=-0.09660u dl6=0.08050u dl7=0.03220u dl8=-0.03864u dl9=-0.01603u
+.param dl10=0.01603u dl11=-0.05796u dl12=0.04830u dl13=0.03542u dl14=-0.07084u dl15=-0.04186u dl16=0.05152u dl17=-0.03220u dl18=0.06440u dl19=-0.04508u
 .include column_rig.spice
+.model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col.vvp"]
 
 .control
 set wr_singlescale

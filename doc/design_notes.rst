@@ -89,3 +89,45 @@ Clock, rows and logic
   (45 nA); off NMOS are stacked at minimum length, since a 0.26 um NMOS leaks four times more than a 0.13 um one here.
 - The control logic maps to about 205 cells a column rather than 150, about 1.4 mA at 20 MHz, so the logic header's
   devices grew from 160 um to 200 um to keep the drop under 39 mV at ss_cold.
+
+Offset bench
+------------
+
+- The first cut took 14 minutes a sample: a 0.1 ns print step capped the time step (about 650 points a period),
+  with a 1.8 us wake-up and 96 counted periods. The bench now starts with EN high from the operating point, steps at
+  1 ns, and counts 16 periods at zero input and 12 at +2 mV, about 70 CPU-seconds a sample at tt.
+- The double sum corrected with the X2 residue drifted with the run length (u_fs from 4.23 to 4.27 mV between 12 and
+  32 periods), because X1 is still settling from the DAC pulse when it is sampled. ``offset_post.py`` uses a charge
+  balance on C1 instead: the DAC pulses counted from UP and DN plus the change of X1 over b1, read at two quiet
+  moments. On one mismatch draw, 16/12 and 64/32 periods gave offsets of -1.2502 and -1.2504 mV.
+- The circuit's b1 and u_fs are 109 mV and 4.19 mV at tt, 90 mV and 3.69 mV at ss_cold, 129 mV and 5.06 mV at
+  ff_hot (offset bench, no mismatch). The bench measures both in every sample.
+- The release of the integrators comes about 1.2 ns after CLK rises, so the Gm integrates for only about half a
+  period before the first comparator edge. This acts like an X1 start error of -0.52 b1 u, which the behavioural
+  loop does not model yet.
+- int1 does not hold X1 exactly at zero during reset: in one sample X1 sat at -4.3 mV and was -7 mV after the
+  release. Against Vq = 25 mV and b1 = 109 mV this moves the stop-rule threshold by under 5 uV in every sample.
+- In the 30 samples of the sign-off run the bridge output has a mean of +1.9 mV against a sigma of 2.57 mV. The
+  cell is symmetrical and gives exactly 0 without mismatch, so this mean is not understood yet.
+
+Column waiting in reset
+-----------------------
+
+A second review of the plan asked whether a column that stops early on a large cell and waits out another column's
+128 periods starts its next conversion clean. ``benches/column_wait.sp`` (``make column-wait``) co-simulates the
+logic with a second enabled column that never votes, so every row lasts 128 periods. Row 0 holds about +7.3 mV and
+stops after 4 periods; row 1 holds about -0.44 mV. The runs below used the deck before its cells were resized with
+the other benches (dl0 = -0.2299 um, dl1 = +0.01437 um), on the schematic.
+
+========= ================== =================== ============== =============== ==============
+Corner    Row 0 bit, cycles  Row 1 bit, cycles   X1 in the wait Sum in the wait X1 at release
+========= ================== =================== ============== =============== ==============
+tt        1, 4               0, 11               0.51 mV        1.75 mV         -0.02 mV
+ss_cold   1, 4               0, 10               2.84 mV        3.65 mV         -0.15 mV
+ff_hot    1, 4               0, 12               0.12 mV        0.99 mV         0.00 mV
+========= ================== =================== ============== =============== ==============
+
+Row 1 decides in exactly the periods of a fresh cell of the same size in the column bench at each corner. The large
+cell overloads the loop (about 1.8 times full scale), and X1 reaches about 430 mV within 4 periods. The saturation
+rule ends that conversion and the reset clears X1 within about 30 ns. The run stops at row 1's decision, because
+row 2 is selected only after row 1's own wait of 6.5 us.

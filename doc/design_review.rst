@@ -70,7 +70,8 @@ Each row gives the failing case, its severity, the fix (or the reason for none),
      - A 0.13 um comparator input at 0.55 V takes about 6 ns to decide at ss_cold.
      - Minor
      - Longer input devices, a 10 ns decision budget at ss_cold, one latched v for the DAC and the decimator.
-     - Comparator decision time 0.85 ns at ss_cold (schematic, scratch deck); ``column`` at ss_cold.
+     - Comparator decision time 0.85 ns at ss_cold for 5 mV overdrive (schematic, scratch deck); ``column`` at
+       ss_cold.
    * - R11
      - The noise estimate was below the input pair's own floor.
      - Minor
@@ -80,7 +81,7 @@ Each row gives the failing case, its severity, the fix (or the reason for none),
      - Bridge sigma is 2.7 mV, and a 2 uA DAC would give u_fs = 8 mV.
      - Minor
      - DAC of 1 uA, u_fs about 4 mV.
-     - ``offset`` bench prints bridge_mv and each sample's u_fs.
+     - ``offset`` bench prints bridge_mv and each sample's u_fs (4.19 mV at tt without mismatch).
    * - R13
      - Row 0 selected twice at wake-up.
      - Minor
@@ -107,5 +108,5 @@ Each row gives the failing case, its severity, the fix (or the reason for none),
      - A finished column keeps integrating into overload while other columns convert.
      - Serious
      - Each column holds its own integrators in reset from its stop until the next row converts.
-     - RTL bench; ``column`` bench shows the reset rising at each stop. A transistor case with a large cell, a long
-       wait and a weak cell of opposite sign is listed in signoff/pending.
+     - RTL bench; ``column_wait`` bench (``make column-wait``, outside CI): a +7.3 mV cell, 124 periods in reset, then
+       a -0.44 mV cell, which decides as from a fresh start at every corner (design notes).

@@ -27,4 +27,13 @@ cw_up up vss 20f
 cw_dn dn vss 20f
 cw_rst rst vss 40f
 cw_rstb rstb vss 40f
+cw_lclk lclk vss 30f
+* Bias lines from bias_gen to each block.
+cw_igm igm vss 15f
+cw_iint1 iint1 vss 15f
+cw_iint2 iint2 vss 20f
+cw_idac idac vss 15f
+cw_icol icol vss 25f
+cw_vqh vqh vss 20f
+cw_vql vql vss 20f
 .ends readout

@@ -13,10 +13,13 @@ YOSYS    := yosys
 all: cosim
 
 # COSIMULATION IMAGE
-cosim: $(BUILD)/bridgekey_col.vvp
+cosim: $(BUILD)/bridgekey_col.vvp $(BUILD)/bridgekey_col_wait.vvp
 
 $(BUILD)/bridgekey_col.vvp: $(RTL) | $(BUILD)
 	$(IVERILOG) -s bridgekey_col -o $@ $(RTL)
+
+$(BUILD)/bridgekey_col_wait.vvp: $(RTL) | $(BUILD)
+	$(IVERILOG) -s bridgekey_col_wait -o $@ $(RTL)
 
 # TESTBENCHES
 $(BUILD)/%.vvp: $(TESTS)/%.sv $(RTL) | $(BUILD)
