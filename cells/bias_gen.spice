@@ -6,7 +6,7 @@ xpnb ibias enb vss vss sg13_lv_nmos w=0.5u l=0.13u      ; holds the mirror gates
 
 * output sinks, one per block, each a copy of the diode
 xmo1 igm ibias s1 vss sg13_lv_nmos w=4u l=2u               ; 10 uA to gm_fc
-xso1 s1 en vss vss sg13_lv_nmos w=2u l=0.13u
+xso1 s1 en vss vss sg13_lv_nmos w=2u l=0.13u             ; series cut-off, as for the diode
 xmo2 iint1 ibias s2 vss sg13_lv_nmos w=4u l=2u             ; 10 uA to int1
 xso2 s2 en vss vss sg13_lv_nmos w=2u l=0.13u
 xmo3 iint2 ibias s3 vss sg13_lv_nmos w=4u l=2u             ; 10 uA to int2
@@ -25,5 +25,5 @@ xrb vql db vss rhigh w=0.5u l=16.1u                     ; 52.5 kohm: vcm = 22/48
 xsdb db en vss vss sg13_lv_nmos w=2u l=0.13u            ; bottom cut-off
 xcvcm vcm vss cap_cmim w=30u l=30u                      ; 1.35 pF holds vcm against switched-capacitor kicks
 xcvqh vqh vss cap_cmim w=15u l=15u                      ; 0.34 pF against comparator kickback
-xcvql vql vss cap_cmim w=15u l=15u
+xcvql vql vss cap_cmim w=15u l=15u                       ; as vqh
 .ends bias_gen

@@ -4,16 +4,16 @@ xmpd idac idac pt vdd sg13_lv_pmos w=0.8u l=2u m=10         ; diode for the 10 u
 xspd pt enb vdd vdd sg13_lv_pmos w=2u l=0.13u            ; series cut-off
 xppb idac en vdd vdd sg13_lv_pmos w=0.5u l=0.13u           ; pulls the PMOS gates to VDD in power-down
 xmpr nr idac ptr vdd sg13_lv_pmos w=0.8u l=2u m=2          ; 2 uA reference for the sink
-xspr ptr enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xspr ptr enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; series cut-off
 xmnd nr nr nsr vss sg13_lv_nmos w=0.4u l=2u m=2          ; NMOS diode, two units of the sink device
-xsnd nsr en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsnd nsr en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; series cut-off
 xpnr nr enb vss vss sg13_lv_nmos w=0.5u l=0.13u          ; holds the sink gate low in power-down
 
 * unit source and sink
 xms src idac pts vdd sg13_lv_pmos w=0.8u l=2u              ; 1 uA source, long for matching to the diode
-xsps pts enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xsps pts enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; series cut-off
 xmk snk nr nsk vss sg13_lv_nmos w=0.4u l=2u              ; 1 uA sink
-xsnk nsk en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsnk nsk en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; series cut-off
 
 * steering logic
 xiu upb up vdd vss inv_dac
@@ -36,7 +36,7 @@ xkd vcm dn_ snk vss sg13_lv_nmos w=0.3u l=0.13u          ; idle: sink from the d
 
 .subckt inv_dac y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u              ; drives switch gates only
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u               ; minimum, half the PMOS strength is enough here
 .ends inv_dac
 
 .subckt nand2_dac y a b vdd vss

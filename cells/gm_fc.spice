@@ -36,7 +36,7 @@ xml2 ln cg vdd vdd sg13_lv_pmos w=4u l=1u
 * COMMON-MODE FEEDBACK
 xms1 cs sump ct vss sg13_lv_nmos w=10u l=2u               ; weak inversion, leaves room for the tail at 0.5 V
 xms2 cs sumn ct vss sg13_lv_nmos w=10u l=2u
-xmr1 cg vcm ct vss sg13_lv_nmos w=10u l=2u
+xmr1 cg vcm ct vss sg13_lv_nmos w=10u l=2u               ; reference half of the CMFB pair, same size as the sense half
 xmr2 cg vcm ct vss sg13_lv_nmos w=10u l=2u
 xmd cg cg vdd vdd sg13_lv_pmos w=2u l=1u                  ; half a load
 xms cs cs vdd vdd sg13_lv_pmos w=2u l=1u                  ; same drain voltage on the sense side

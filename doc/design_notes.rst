@@ -1,6 +1,10 @@
 Design notes
 ============
 
+These notes keep each design failure with its cause and fix. Their figures come from ngspice runs of the
+schematics, in scratch decks where no bench is named, except the loop constants, which come from the behavioural
+model in ``bridgekey/loop.py``. No layout is drawn yet.
+
 Loop constants
 --------------
 
