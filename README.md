@@ -4,7 +4,7 @@ bridgekey is a readout macro on IHP SG13G2 for a 16 x 20 array of rppd resistor-
 320-bit physical unclonable key within 150 us of wake-up. Each column has its own readout, a second-order incremental
 delta-sigma converter used as a precision comparator, and all 16 columns convert in parallel, one row at a time. A
 column stops as soon as the sign of its double sum is certain, so a strong cell takes 4 to 7 clock periods and a
-0.5 mV cell about 11.
+0.5 mV cell 10 to 11.
 
 Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rhigh resistors and cap_cmim
 capacitors. The conversion control is synthesisable SystemVerilog. The supply is 1.08 to 1.32 V, the junction
@@ -26,25 +26,33 @@ temperature 0 to 85 C, and the 20 MHz clock and the 10 uA bias current come from
 
 ## Results
 
-Every figure below is from a transistor-level schematic simulation in ngspice (no layout is drawn yet), from the
-runs named in the last column. The full list of rows and their state is in `signoff/` and `signoff/pending`.
+Every figure below comes from a transistor-level schematic simulation in ngspice: the `signoff run` that `.ci/run`
+made on this revision, in a clean clone (no layout is drawn yet). The worst value is over the corners tt (1.2 V,
+27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in
+`signoff/` and `signoff/pending`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Wrong bits, +0.5 mV and -0.5 mV test cells | 0 | 0 | `column`, tt |
-| Cycles to decision, slower 0.5 mV cell | 11 | 128 | `column`, tt |
-| Enable to the first correct bit, 2 mV cell | 1.85 us | 5 us | `column`, tt |
-| Active power, one readout and its column | 0.87 mW | 2 mW | `column`, tt |
-| Wrong bits, whole column of 20 cells | 0 | 0 | `column_word`, tt |
-| Power-down current, one readout and its column | 0.28 uA | 1 uA | `powerdown`, ff_hot |
-| int1 phase margin | 85.7 deg | 55 deg | `frontend_loops`, tt |
-| int1 output common-mode phase margin | 62.4 deg | 45 deg | `frontend_loops`, tt |
-| Gm common-mode phase margin | 63.3 deg | 45 deg | `frontend_loops`, tt |
-| int2 phase margin | 73.2 deg | 55 deg | `int2_loops`, tt |
-| int2 output common-mode phase margin | 79.6 deg | 45 deg | `int2_loops`, tt |
+| Figure | tt | Worst, corner | Limit | Bench |
+|---|---|---|---|---|
+| Wrong bits, +0.5 mV and -0.5 mV test cells | 0 | 0 | 0 | `column` |
+| Cycles to decision, slower 0.5 mV cell | 10 | 11, ff_hot | 128 | `column` |
+| Enable to the first correct bit, 2 mV cell | 1.85 us | 1.85 us, ss_cold | 5 us | `column` |
+| Wrong bits, whole column of 20 cells | 0 | | 0 | `column_word` (tt only) |
+| Active power, one readout and its column | 0.87 mW | | 2 mW | `column` (tt only) |
+| Power-down current, one readout and its column | 0.009 uA | 0.28 uA, ff_hot | 1 uA | `powerdown` |
+| Readout offset sigma, 30 samples | 0.76 mV | | | `offset` |
+| Bridge output sigma, same samples | 2.57 mV | | | `offset` |
+| Offset over bridge sigma | 0.295 | | 0.35 | `offset` |
+| int1 phase margin | 85.7 deg | 81.8 deg, ff_hot | 55 deg | `frontend_loops` |
+| int1 output common-mode phase margin | 62.4 deg | 60.1 deg, ff_hot | 45 deg | `frontend_loops` |
+| Gm common-mode phase margin | 63.3 deg | 61.2 deg, ff_hot | 45 deg | `frontend_loops` |
+| int2 phase margin | 73.2 deg | 70.3 deg, ff_hot | 55 deg | `int2_loops` |
+| int2 output common-mode phase margin | 79.6 deg | 79.4 deg, ss_cold | 45 deg | `int2_loops` |
+| Wake-up to a valid key, every cell at its longest conversion | 132.5 us | | 150 us | `logic` (RTL in Icarus) |
 
-The power figure covers the column's own supply and 1/16 of the row drivers' supply; the logic's own power will come
-from the flow's power report.
+The test cells are sized at tt, where the column source gives the highest bridge voltage, and measure +2.00, +0.50
+and -0.50 mV there (0.49 mV at ss_cold and ff_hot). The power figure covers the column's own supply and 1/16 of the
+row drivers' supply; the logic's own power will come from the flow's power report. A run of `column_word` simulates
+about 11 us and takes about 24 minutes of one core; the whole of CI took 25 minutes on 8 cores.
 
 ## Using it
 
@@ -55,6 +63,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 - `make` builds the logic and runs one column at typical, and prints each cell's bit, dV and cycles to decision.
 - `make test` runs the Python and RTL tests, then `signoff run` on each configuration in `signoff/`. This is the
   command that CI runs.
+- `make column-wait` runs the case of a column that stops early and waits 128 periods in reset (outside CI).
+- `make loop` prints the behavioural loop's state bounds and stop figures.
 
 ## Layout of the repository
 
