@@ -42,6 +42,21 @@ step, and the column benches carry no logic output buffers or header, which the 
 this rate the column bench takes about 7 minutes at tt and column_word about 24 minutes with other runs sharing
 the machine, past the 10-minute aim for one run.
 
+Bias, column source and test cells
+----------------------------------
+
+- The first bias_gen fed its mirror gates through an NMOS that was wired as a source follower, not a switch, so the
+  gates sat one threshold below the diode. The diode now drives the mirror gates directly, and an NMOS pulls them to
+  ground in power-down, when the system's bias source is off too.
+- The first column_source used 2 um wide units, whose 0.73 V source-gate voltage left only 0.125 V for bias_gen's
+  sink at ss_cold, which then fell into triode and starved the bridge. The units are 8 um wide and the cascode
+  resistor drops 0.15 V, which leaves 0.28 V for the sink at ss_cold (scratch deck, schematic).
+- bias_gen's outputs move by about 7% a volt of output voltage (10.0 to 11.5 uA between 0.4 and 1.0 V at tt). Every
+  block sets its currents by ratio from its own diode, so only the absolute currents follow this.
+- The test cells were first sized for their nominal dV at ss_cold with an ideal 250 uA, as planned. With the real
+  column source the bridge voltage is highest at tt, and the 0.5 mV cells measured 0.44 to 0.45 mV at every corner.
+  They are now sized at tt and measure 0.49 to 0.50 mV.
+
 Front end
 ---------
 
@@ -74,7 +89,9 @@ Second integrator and comparator
   back through the tail, a positive loop. The CMFB now drives part of the output sinks, the first stage has its own
   resistive common-mode feedback, and the tail is 2 um long.
 - A reference-injection common-mode measurement read 6 to 12 degrees high against an exact break; the bench now
-  breaks the loop at a copy of the sense device.
+  breaks the loop at a copy of the sense device. ``int2_loops`` therefore reaches inside the kit's cap_cmim
+  subcircuit and int2's own devices by name, and its copy of the sense device must keep int2's size. It can't serve
+  an extracted int2 as it stands; frontend_loops, which uses cell ports only, can.
 - The comparator had 14 mV of hysteresis, because the SR latch loaded its two latch nodes differently depending on
   the stored bit. Inverter buffers and a NOR latch removed it.
 - The threshold came out at 22.8 mV with a half-size threshold pair, since its 50 mV input compresses its share of

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
 by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3.
 Each row gives the failing case, its severity, the fix (or the reason for none), and the test or run that covers it.
-"Open" means the covering run is not part of the project yet.
+"Open" means the covering run is not part of the project yet. Figures in the table come from ngspice runs of the
+schematics; no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
