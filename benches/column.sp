@@ -11,7 +11,7 @@ column: wake-up and three test cells of one column, whole readout on transistors
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xcol.row3) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) v(xcol.row1) v(xcol.row2) v(key0) v(key1) v(key2) i(vsupply) i(vrowsupply)
+save v(xcol.xro.x1p) v(xcol.xro.x1n) v(xcol.xro.x2p) v(xcol.xro.x2n) v(vdd) v(xcol.row3) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) v(xcol.row1) v(xcol.row2) v(key0) v(key1) v(key2) i(vsupply) i(vrowsupply)
 stop when v(xcol.row3) > 0.6
 tran 1n 24u
 let lclk = v(lclk)
@@ -26,7 +26,9 @@ let row2 = v(xcol.row2)
 let key0 = v(key0)
 let key1 = v(key1)
 let key2 = v(key2)
-wrdata column.txt lclk rst up dn en dv row0 row1 row2 key0 key1 key2
+let x1 = v(xcol.xro.x1p) - v(xcol.xro.x1n)
+let x2 = v(xcol.xro.x2p) - v(xcol.xro.x2n)
+wrdata column.txt lclk rst up dn en dv row0 row1 row2 key0 key1 key2 x1 x2
 * power while the three cells convert, the row drivers' supply at 1/16; the logic's own power comes from the flow
 meas tran i_column avg i(vsupply) from=1.9u to=2.9u
 meas tran i_rows avg i(vrowsupply) from=1.9u to=2.9u

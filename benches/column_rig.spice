@@ -1,12 +1,19 @@
 * SUPPLIES
+* Every node gets 1 Tohm to ground (at most 1.3 pA). In power-down X1, X2, the summing nodes and int2's plates
+* sit between off devices with no DC path, and without it the operating point is found only by source stepping.
+.option rshunt=1e12
 * vdd feeds the column's own circuits, vddr the row drivers, which 16 columns share.
 vss vss 0 0
 vsupply vdd 0 {vdd}
 vrowsupply vddr 0 {vdd}
 
 * STIMULUS
-* The system's bias source and clock, each behind a real output resistance, with 200 ps edges.
+* The system's bias source and clock, each behind a real output resistance, with 200 ps edges. The bias source
+* is a cascoded mirror of 20 Mohm and 0.5 pF, with 0.3 pF of line to the macro.
 ibias vdd ibias 10u
+rbias vdd ibias 20meg
+cbias vdd ibias 0.5p
+cw_ibias ibias vss 0.3p
 vclock clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})

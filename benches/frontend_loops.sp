@@ -22,6 +22,8 @@ vbr bridge 0 0.17                                          ; sense line common m
 
 * COPY 1: SUMMING NODES DRIVEN, X1 HELD
 iref1 vdd ibias1 10u
+rref1 vdd ibias1 20meg                                       ; the system's cascoded mirror
+cref1 vdd ibias1 0.8p
 xb1 vdd 0 ibias1 en enb igm1 iint11 vdd vdd vdd vcm1 vqh1 vql1 bias_gen
 xrp1 bridge inp1 0 rppd w=0.5u l=0.9u                     ; 600 ohm, one bridge side
 xrn1 bridge inn1 0 rppd w=0.5u l=0.9u
@@ -40,6 +42,8 @@ vgxn1 gxn1 0 0
 
 * COPY 2: X1 DRIVEN, SUMMING NODES HELD
 iref2 vdd ibias2 10u
+rref2 vdd ibias2 20meg                                       ; the system's cascoded mirror
+cref2 vdd ibias2 0.8p
 xb2 vdd 0 ibias2 en enb igm2 iint12 vdd vdd vdd vcm2 vqh2 vql2 bias_gen
 xrp2 bridge inp2 0 rppd w=0.5u l=0.9u
 xrn2 bridge inn2 0 rppd w=0.5u l=0.9u
@@ -58,6 +62,8 @@ vgsn2 gsn2 0 0
 
 * COPY 3: INT1 REFERENCE DRIVEN, X1 HELD
 iref3 vdd ibias3 10u
+rref3 vdd ibias3 20meg                                       ; the system's cascoded mirror
+cref3 vdd ibias3 0.8p
 xb3 vdd 0 ibias3 en enb igm3 iint13 vdd vdd vdd vcm3 vqh3 vql3 bias_gen
 xrp3 bridge inp3 0 rppd w=0.5u l=0.9u
 xrn3 bridge inn3 0 rppd w=0.5u l=0.9u
@@ -75,6 +81,8 @@ vgxn3 gxn3 0 0
 
 * COPY 4: X1 COMMON MODE DRIVEN, INT1 REFERENCE HELD
 iref4 vdd ibias4 10u
+rref4 vdd ibias4 20meg                                       ; the system's cascoded mirror
+cref4 vdd ibias4 0.8p
 xb4 vdd 0 ibias4 en enb igm4 iint14 vdd vdd vdd vcm4 vqh4 vql4 bias_gen
 xrp4 bridge inp4 0 rppd w=0.5u l=0.9u
 xrn4 bridge inn4 0 rppd w=0.5u l=0.9u
@@ -92,6 +100,8 @@ vdxn4 dxn4 0 dc 0 ac 1
 
 * COPY 5: GM REFERENCE DRIVEN, SUMMING NODES HELD
 iref5 vdd ibias5 10u
+rref5 vdd ibias5 20meg                                       ; the system's cascoded mirror
+cref5 vdd ibias5 0.8p
 xb5 vdd 0 ibias5 en enb igm5 iint15 vdd vdd vdd vcm5 vqh5 vql5 bias_gen
 xrp5 bridge inp5 0 rppd w=0.5u l=0.9u
 xrn5 bridge inn5 0 rppd w=0.5u l=0.9u
@@ -109,6 +119,8 @@ vgsn5 gsn5 0 0
 
 * COPY 6: SUMMING NODE COMMON MODE DRIVEN, GM REFERENCE HELD
 iref6 vdd ibias6 10u
+rref6 vdd ibias6 20meg                                       ; the system's cascoded mirror
+cref6 vdd ibias6 0.8p
 xb6 vdd 0 ibias6 en enb igm6 iint16 vdd vdd vdd vcm6 vqh6 vql6 bias_gen
 xrp6 bridge inp6 0 rppd w=0.5u l=0.9u
 xrn6 bridge inn6 0 rppd w=0.5u l=0.9u

@@ -4,6 +4,8 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
 iref vdd ibias 10u
+rref vdd ibias 20meg                                       ; the system's cascoded mirror
+cref vdd ibias 0.8p
 xbias vdd 0 ibias en enb vdd vdd iint2 vdd vdd vcmb vqh vql bias_gen
 
 * PHASES HELD IN TRANSFER

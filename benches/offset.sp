@@ -14,12 +14,18 @@ offset: input-referred offset and full scale of one readout, and the output of o
 .include ../levels/readout.spice
 
 * SUPPLIES
+* Every node gets 1 Tohm to ground (at most 1.3 pA), so that int2's plates between open switches have a DC path.
+.option rshunt=1e12
 vss vss 0 0
 vsupply vdd 0 {vdd}
 
 * STIMULUS
-* Bias source and clock as the system gives them, each behind a real output resistance, with 200 ps edges.
+* Bias source and clock as the system gives them, each behind a real output resistance, with 200 ps edges. The
+* bias source is a cascoded mirror of 20 Mohm and 0.5 pF, with 0.3 pF of line to the macro.
 ibias vdd ibias 10u
+rbias vdd ibias 20meg
+cbias vdd ibias 0.5p
+cw_ibias ibias vss 0.3p
 vclock clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 ven en_src 0 {vdd}
