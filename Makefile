@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column column-wait rtl test test-python test-rtl signoff loop clean
+.PHONY: all column column-wait crossings layout layout-png mismatch rtl test test-python test-rtl signoff loop clean
 
 all: column
 
@@ -14,8 +14,57 @@ column-wait: rtl
 	signoff sim signoff/bridgekey.toml column_wait --corner $(or $(CORNER),ss_cold)
 	@grep '^row ' build/signoff/bridgekey.sim.column_wait/spec/column_wait/*/post.log
 
+# MISMATCH RECORD, OUTSIDE CI
+# About 6 CPU-hours: 120 loop samples at tt, 30 at each extreme corner, the same 30 dies at the four temperature
+# and supply limits, and 300 bridge cells.
+MISMATCH := build/mismatch
+JOBS ?= $(shell nproc)
+mismatch: rtl
+	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 120 --out $(MISMATCH)/tt
+	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner ss_cold,ff_hot --samples 30 --out $(MISMATCH)/corners
+	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --at temp=0,85 --at vdd=1.08,1.32 --out $(MISMATCH)/drift
+	signoff sim signoff/bridgekey.toml bridge_cell -j $(JOBS) --schematic --corner tt --samples 300 --out $(MISMATCH)/bridge
+	python3 -m tools.mismatch_record $(MISMATCH) > $(MISMATCH)/record.txt
+	cat $(MISMATCH)/record.txt
+
 rtl:
 	$(MAKE) -C rtl cosim
+
+# DRAWN FRONT END
+# build/gds/gm_fc.gds and int1.gds for signoff/frontend.toml, and their picture for the documents.
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/frontend.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# CROSSINGS OF THE RANGES
+# Each bench once at every crossing, outside CI, three runs at a time in their own folders; about 35 minutes.
+# The sub-make is told -k so that one failed run still leaves the others and the tables.
+CROSSING_BENCHES := column offset powerdown frontend_loops int2_loops
+CROSSING_CASES := ss_cold ss_hot ff_low ff_cold ss_bcs ff_wcs
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CASES:%=crossing.%.$(bench)))
+case.ss_cold := --corner ss_cold
+case.ss_hot := --corner ss_cold --at temp=85
+case.ff_low := --corner ff_hot --at vdd=1.08
+case.ff_cold := --corner ff_hot --at temp=0
+case.ss_bcs := --corner ss_bcs
+case.ff_wcs := --corner ff_wcs
+bench.offset := --samples 0
+
+crossings: rtl
+	-$(MAKE) -k -j3 -Otarget $(CROSSING_RUNS)
+	python3 -m tools.crossings_table build/crossings > build/crossings/tables.rst; \
+	  status=$$?; cat build/crossings/tables.rst; exit $$status
+
+# The verdict lines go to stdout alone, so they are kept beside the run folder, which signoff empties first.
+crossing.%:
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(lastword $(subst ., ,$*)) --schematic -j 1 \
+	  $(case.$(firstword $(subst ., ,$*))) $(bench.$(lastword $(subst ., ,$*))) --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
 # TESTS
 test: test-python test-rtl signoff
@@ -26,7 +75,7 @@ test-python:
 test-rtl:
 	$(MAKE) -C rtl test synth
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 loop:

@@ -20,11 +20,19 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 vbr bridge 0 0.17                                          ; sense line common mode
 
+* BIAS
+* Each copy gets its bias as bias_gen delivers it, so that the bench holds no block but the drawn Gm and int1:
+* 10 uA sinks of 1.4 Mohm (its outputs move 7% a volt), and vcm at 55/120 of VDD behind the divider's 30 kohm
+* and its 1.35 pF.
+vvcm vcmsrc 0 {vdd*55/120}
+
 * COPY 1: SUMMING NODES DRIVEN, X1 HELD
-iref1 vdd ibias1 10u
-rref1 vdd ibias1 20meg                                       ; the system's cascoded mirror
-cref1 vdd ibias1 0.8p
-xb1 vdd 0 ibias1 en enb igm1 iint11 vdd vdd vdd vcm1 vqh1 vql1 bias_gen
+isg1 igm1 0 10u
+rsg1 igm1 0 1.4meg
+isi1 iint11 0 10u
+rsi1 iint11 0 1.4meg
+rcm1 vcmsrc vcm1 30k
+ccm1 vcm1 0 1.35p
 xrp1 bridge inp1 0 rppd w=0.5u l=0.9u                     ; 600 ohm, one bridge side
 xrn1 bridge inn1 0 rppd w=0.5u l=0.9u
 xg1 vdd 0 inp1 inn1 sp1 sn1 igm1 vcm1 en enb gm_fc
@@ -41,10 +49,12 @@ cxn1 xn1 gxn1 1
 vgxn1 gxn1 0 0
 
 * COPY 2: X1 DRIVEN, SUMMING NODES HELD
-iref2 vdd ibias2 10u
-rref2 vdd ibias2 20meg                                       ; the system's cascoded mirror
-cref2 vdd ibias2 0.8p
-xb2 vdd 0 ibias2 en enb igm2 iint12 vdd vdd vdd vcm2 vqh2 vql2 bias_gen
+isg2 igm2 0 10u
+rsg2 igm2 0 1.4meg
+isi2 iint12 0 10u
+rsi2 iint12 0 1.4meg
+rcm2 vcmsrc vcm2 30k
+ccm2 vcm2 0 1.35p
 xrp2 bridge inp2 0 rppd w=0.5u l=0.9u
 xrn2 bridge inn2 0 rppd w=0.5u l=0.9u
 xg2 vdd 0 inp2 inn2 sp2 sn2 igm2 vcm2 en enb gm_fc
@@ -61,10 +71,12 @@ csn2 sn2 gsn2 1
 vgsn2 gsn2 0 0
 
 * COPY 3: INT1 REFERENCE DRIVEN, X1 HELD
-iref3 vdd ibias3 10u
-rref3 vdd ibias3 20meg                                       ; the system's cascoded mirror
-cref3 vdd ibias3 0.8p
-xb3 vdd 0 ibias3 en enb igm3 iint13 vdd vdd vdd vcm3 vqh3 vql3 bias_gen
+isg3 igm3 0 10u
+rsg3 igm3 0 1.4meg
+isi3 iint13 0 10u
+rsi3 iint13 0 1.4meg
+rcm3 vcmsrc vcm3 30k
+ccm3 vcm3 0 1.35p
 xrp3 bridge inp3 0 rppd w=0.5u l=0.9u
 xrn3 bridge inn3 0 rppd w=0.5u l=0.9u
 xg3 vdd 0 inp3 inn3 sp3 sn3 igm3 vcm3 en enb gm_fc
@@ -80,10 +92,12 @@ cxn3 xn3 gxn3 1
 vgxn3 gxn3 0 0
 
 * COPY 4: X1 COMMON MODE DRIVEN, INT1 REFERENCE HELD
-iref4 vdd ibias4 10u
-rref4 vdd ibias4 20meg                                       ; the system's cascoded mirror
-cref4 vdd ibias4 0.8p
-xb4 vdd 0 ibias4 en enb igm4 iint14 vdd vdd vdd vcm4 vqh4 vql4 bias_gen
+isg4 igm4 0 10u
+rsg4 igm4 0 1.4meg
+isi4 iint14 0 10u
+rsi4 iint14 0 1.4meg
+rcm4 vcmsrc vcm4 30k
+ccm4 vcm4 0 1.35p
 xrp4 bridge inp4 0 rppd w=0.5u l=0.9u
 xrn4 bridge inn4 0 rppd w=0.5u l=0.9u
 xg4 vdd 0 inp4 inn4 sp4 sn4 igm4 vcm4 en enb gm_fc
@@ -99,10 +113,12 @@ cxn4 xn4 dxn4 1
 vdxn4 dxn4 0 dc 0 ac 1
 
 * COPY 5: GM REFERENCE DRIVEN, SUMMING NODES HELD
-iref5 vdd ibias5 10u
-rref5 vdd ibias5 20meg                                       ; the system's cascoded mirror
-cref5 vdd ibias5 0.8p
-xb5 vdd 0 ibias5 en enb igm5 iint15 vdd vdd vdd vcm5 vqh5 vql5 bias_gen
+isg5 igm5 0 10u
+rsg5 igm5 0 1.4meg
+isi5 iint15 0 10u
+rsi5 iint15 0 1.4meg
+rcm5 vcmsrc vcm5 30k
+ccm5 vcm5 0 1.35p
 xrp5 bridge inp5 0 rppd w=0.5u l=0.9u
 xrn5 bridge inn5 0 rppd w=0.5u l=0.9u
 xg5 vdd 0 inp5 inn5 sp5 sn5 igm5 ref5 en enb gm_fc
@@ -118,10 +134,12 @@ csn5 sn5 gsn5 1
 vgsn5 gsn5 0 0
 
 * COPY 6: SUMMING NODE COMMON MODE DRIVEN, GM REFERENCE HELD
-iref6 vdd ibias6 10u
-rref6 vdd ibias6 20meg                                       ; the system's cascoded mirror
-cref6 vdd ibias6 0.8p
-xb6 vdd 0 ibias6 en enb igm6 iint16 vdd vdd vdd vcm6 vqh6 vql6 bias_gen
+isg6 igm6 0 10u
+rsg6 igm6 0 1.4meg
+isi6 iint16 0 10u
+rsi6 iint16 0 1.4meg
+rcm6 vcmsrc vcm6 30k
+ccm6 vcm6 0 1.35p
 xrp6 bridge inp6 0 rppd w=0.5u l=0.9u
 xrn6 bridge inn6 0 rppd w=0.5u l=0.9u
 xg6 vdd 0 inp6 inn6 sp6 sn6 igm6 ref6 en enb gm_fc

@@ -70,14 +70,79 @@ Front end
 - The Gm's sinks or cascodes left saturation at ss_cold or ff_hot. The cascode bias came from a diode stack that
   followed the NMOS threshold, which moves by 65 mV over the corners. It now comes from a triode copy of a sink and a
   weak diode, which follow the sinks' overdrive.
-- The Gm's CMFB loop had 39 degrees of margin, from the pole at the gates of 2 um long loads. The loads are 1 um long.
+- The Gm's CMFB loop had 39 degrees of margin, from the pole at the gates of 2 um long loads. The loads were made
+  1 um long, and are now 2.8 um by 1.4 um (see the offset budget below), which keeps their 4 um2 of gate.
 - int1's CMFB margin fell to 48 degrees with a 0.3 pF Miller capacitor. One fifth of each load is now driven from the
   reference diode, which lowers the loop gain.
 - A 1.7 kohm nulling resistor left the zero far from the second pole; at 2.6 kohm the margin rose to 80-88 degrees.
 - The Gm's output resistance is 5.6 to 5.9 Mohm a side, short of the planned 10 Mohm, because the NMOS cascode has
   only 0.5 V at ss_cold. The leak it causes is under 0.1 nA, below 0.1% of a 0.5 mV signal.
-- ngspice's .noise returned no device noise for the kit's PSP transistors in a scratch run. The model's noise
-  estimate must check this before it is trusted.
+- An earlier scratch run reported that .noise gave no device noise for the kit's PSP transistors. That is wrong.
+  A .noise run of one sg13_lv_nmos common-source stage with an rppd load through ``signoff sim`` (scratch deck,
+  tt, this revision) lists the transistor's channel thermal (idid) and flicker noise and the resistor's own noise.
+  The same deck with KLU selected stops with 'Noise simulation is not (yet) supported with option KLU', so a deck
+  that runs .noise must keep the default sparse solver.
+
+Offset budget
+-------------
+
+Each matched pair adds its threshold sigma times its gm over the input pair's gm to the Gm's input-referred
+offset, and root sum square gives the whole. We checked the sums with a DC null of the Gm alone (bias_gen and
+gm_fc, outputs held at vcm, offset = differential current at zero input over the differential transconductance)
+over 200 mismatch samples at tt on the schematic, once with every pair drawing mismatch and once for each pair
+alone (the kit's mm_ok = 0 on the others). The measured shares include the current-factor and length mismatch,
+which is why the input pair's is above its threshold share.
+
+============================ ================== ================= ==================== ==================
+Pair                         First cut          Share (analysis,  Now                  Share (analysis,
+                                                measured)                               measured)
+============================ ================== ================= ==================== ==================
+Input pair xmi1, xmi2        120/0.7 um, 84 um2 0.34, 0.36 mV     120/1 um, 120 um2    0.28, 0.30 mV
+Folding sinks xmn1, xmn2     14/7 um, 98 um2    0.28, 0.29 mV     20/10 um, 200 um2    0.21 mV
+PMOS loads xml1, xml2        4/1 um, 4 um2      0.30, 0.33 mV     2.8/1.4 um, 3.9 um2  0.24, 0.27 mV
+Cascodes                                        0.03 mV                                 
+CMFB pairs and bias mirrors                     under 1 nV                              
+Whole Gm                                        0.53, 0.57 mV                          0.43, 0.47 mV
+============================ ================== ================= ==================== ==================
+
+No pair dominated. The loads' share goes as their gm, so they were made longer at the same gate area, which
+keeps the pole at their gates and the Gm's CMFB margin (58.6 degrees at ff_hot, from 61.2). The sinks kept their
+overdrive and doubled their area, and every device on the sink's gate (diode, cascode bias copy, PMOS cascode
+bias) was scaled with them so the cascode bias still tracks. The input pair went from 0.7 to 1 um, which cuts the
+length mismatch (2 nm against 0.7 um) as well as the threshold share. At ss_cold the loads keep 0.09 V and the
+sinks 0.06 V above saturation (scratch operating-point deck). The offset bench's loop figure, which also holds the
+DAC's switch injection and int1, is in the mismatch record below.
+
+Layout of the front end
+-----------------------
+
+``layout/frontend.py`` draws gm_fc and int1 from the kit's PCells (``make layout``). The Gm's input pair is a
+two-row common centroid of 10 um fingers (ABAB over BABA, two fingers a unit) with a dummy at each end tied to the
+tail. Its sinks are a 2 x 3 array (ABB over BAA), and the PMOS loads share one diffusion with their supply strip
+in the middle, with the cascodes mirrored on either side. int1's input pair is ABBA in one row, and its C1, Miller
+capacitors and nulling resistors are mirrored about the cell's axis, as are SUMP/SUMN and X1P/X1N. Substrate and
+well taps surround each matched group. These failures were met on the way to a clean DRC and LVS:
+
+- PCell fingers snap down to the 5 nm grid (20 um in three fingers gives 6.665 um). Computing w/ng left Metal1 a
+  few nm short of the contacts, so the script reads the active height from the placed PCell.
+- A supply drop run on Metal1 through another row touched a via pad and shorted cg to VDD, which only LVS found.
+  Supplies now leave each row on Metal2 and rise on Metal3.
+- pSD reaches 0.18 um past the active area and pSD.b asks 0.31 um, so separate PMOS PCells need 0.67 um between
+  their active areas.
+- A poly contact head needs 0.18 um (Gat.b) to the poly end of the device above it, which already reaches 0.18 um
+  past its own active area.
+- NMOS more than 20 um from a substrate tap failed the latch-up rule LU.b in the Gm's tall NMOS half. Tap columns
+  now run on both sides.
+- A TopMetal1 strap that leaves a MIM top plate is clean only if its TopVia1 lands on a Metal5 island 0.5 um clear
+  of the bottom plate.
+- An overlap narrower than 0.29 um cannot hold a via, so the script stops with an error rather than draw one that
+  sticks out.
+- In ``signoff/frontend.toml`` a row fails while its bench holds any listed cell without a layout. frontend_loops
+  first took its bias from bias_gen's schematic, so int1_pm could not be judged on the extraction. The bench now
+  feeds each copy as bias_gen does, from 10 uA sinks of 1.4 Mohm and a vcm of 55/120 VDD behind 30 kohm and
+  1.35 pF, and holds no block but the drawn two.
+- Six bias resistors and capacitors added to frontend_loops took names (cref3 to cref6) that the deck already used,
+  and ngspice refused the whole deck. They are now rmir and cmir.
 
 Second integrator and comparator
 --------------------------------
