@@ -193,8 +193,14 @@ Offset bench
   loop does not model yet.
 - int1 does not hold X1 exactly at zero during reset: in one sample X1 sat at -4.3 mV and was -7 mV after the
   release. Against Vq = 25 mV and b1 = 109 mV this moves the stop-rule threshold by under 5 uV in every sample.
-- In the 30 samples of the sign-off run the bridge output has a mean of +1.9 mV against a sigma of 2.57 mV. The
-  cell is symmetrical and gives exactly 0 without mismatch, so this mean is not understood yet.
+- In the 30 samples of the sign-off run the bridge output had a mean of +1.75 to +1.9 mV against a sigma of
+  2.57 mV, though the cell gives exactly 0 without mismatch. This is the chance of the first 30 seeds. An
+  operating-point run of the offset bench's netlist over 300 seeds at tt gave exactly the sign-off's values for
+  seeds 1 to 30, and a mean of -0.05 mV with a sigma of 2.83 mV over all 300 (schematic, a review run whose deck
+  is not kept in the project). Its ten subsets of 30 gave means
+  from -1.04 to +1.75 mV and sigmas from 2.08 to 3.35 mV, so a 30-sample sigma is uncertain by about a fifth. The
+  cell alone fed from an ideal 250 uA gave -0.14 mV and 2.96 mV over 300 seeds. The ratio of the offset row is
+  therefore taken with its confidence interval from the larger record below.
 
 Column waiting in reset
 -----------------------
