@@ -15,15 +15,15 @@ column-wait: rtl
 	@grep '^row ' build/signoff/bridgekey.sim.column_wait/spec/column_wait/*/post.log
 
 # MISMATCH RECORD, OUTSIDE CI
-# About 6 CPU-hours: 120 loop samples at tt, 30 at each extreme corner, the same 30 dies at the four temperature
-# and supply limits, and 300 bridge cells.
+# About 10 CPU-hours: 120 loop samples at tt, 30 at each extreme corner, the same 30 dies at the four temperature
+# and supply limits, and 300 bridge cells. A run that fails leaves the others going, and the record then names it.
 MISMATCH := build/mismatch
 JOBS ?= $(shell nproc)
 mismatch: rtl
-	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 120 --out $(MISMATCH)/tt
-	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner ss_cold,ff_hot --samples 30 --out $(MISMATCH)/corners
-	signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --at temp=0,85 --at vdd=1.08,1.32 --out $(MISMATCH)/drift
-	signoff sim signoff/bridgekey.toml bridge_cell -j $(JOBS) --schematic --corner tt --samples 300 --out $(MISMATCH)/bridge
+	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 120 --out $(MISMATCH)/tt
+	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner ss_cold,ff_hot --samples 30 --out $(MISMATCH)/corners
+	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --at temp=0,85 --at vdd=1.08,1.32 --out $(MISMATCH)/drift
+	-signoff sim signoff/bridgekey.toml bridge_cell -j $(JOBS) --schematic --corner tt --samples 300 --out $(MISMATCH)/bridge
 	python3 -m tools.mismatch_record $(MISMATCH) > $(MISMATCH)/record.txt
 	cat $(MISMATCH)/record.txt
 

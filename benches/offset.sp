@@ -15,7 +15,9 @@ offset: input-referred offset and full scale of one readout, and the output of o
 
 * SUPPLIES
 * Every node gets 1 Tohm to ground (at most 1.3 pA), so that int2's plates between open switches have a DC path.
-.option rshunt=1e12
+* With the default trtol of 7 one sample in about sixty stopped with 'timestep too small' at a clock edge; trtol = 1
+* keeps the truncation-error steps tighter, at about 1.8 times the run time.
+.option rshunt=1e12 trtol=1
 vss vss 0 0
 vsupply vdd 0 {vdd}
 
@@ -43,6 +45,10 @@ xdrstb vdd vss rstb_sel rstb row_driver
 
 * READOUT UNDER TEST
 xro vdd vss ibias clk en_in inp inn top rst rstb up dn lclk lrstb en enb readout
+* CK is high while CLK is low, so the comparators evaluate at the operating point, and gmin stepping leaves their
+* latches at the metastable point. Both are held decided to 0 for the operating point, which nodesets did not do.
+.ic v(xro.xcmpu.xa)={vdd} v(xro.xcmpu.xb)=0 v(xro.xcmpd.xa)={vdd} v(xro.xcmpd.xb)=0
+.ic v(up)=0 v(xro.upb)={vdd} v(dn)=0 v(xro.dnb)={vdd}
 cw_top top vss 60f
 
 * BRIDGE CELL

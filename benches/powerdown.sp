@@ -155,5 +155,13 @@ let logic_switch_share_na = -1e9*i_logic_switch/16
 let idd_ua = (bias_gen_na + clock_gen_na + column_source_na + gm_fc_na + int1_na + int2_na + strongarm_na + dac_rz_na + reset_drivers_na + row_driver_share_na + logic_switch_share_na)/1000
 print bias_gen_na clock_gen_na column_source_na gm_fc_na int1_na int2_na strongarm_na dac_rz_na reset_drivers_na row_driver_share_na logic_switch_share_na
 print idd_ua
+
+* OUTPUT LATCHES
+* The comparators' output latches must sit at UP and DN low. A latch left balanced between its states conducts
+* through both of its gates and the DAC's steering gates.
+meas tran up_v max v(up) from=2u to=3u
+meas tran dn_v max v(dn) from=2u to=3u
+let outputs_low = (up_v lt 0.1)*(dn_v lt 0.1)
+print outputs_low
 .endc
 .end

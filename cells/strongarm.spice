@@ -44,4 +44,6 @@ xl5 outb ia l2 vdd sg13_lv_pmos w=1u l=0.13u               ; pairs with xl1
 xl6 l2 out vdd vdd sg13_lv_pmos w=1u l=0.13u               ; pairs with xl2
 xl7 outb ia vss vss sg13_lv_nmos w=0.5u l=0.13u            ; pairs with xl3
 xl8 outb out vss vss sg13_lv_nmos w=0.5u l=0.13u           ; pairs with xl4
+xl9 outb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; sets out low in power-down, where both latch inputs are low
+xl10 out vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u           ; always off, gives out the same drain load as xl9
 .ends strongarm

@@ -181,12 +181,13 @@ latches fall to UP low during the transient, before the window opens. The start 
 At ff_low, ff_cold and ss_bcs the operating point converges by gmin stepping and the latches start in one state or
 the other. Either state gives about 0.28 uA at ff_wcs.
 
-We propose a defined power-down state for the comparator. A local inverter on EN (xie and xne, 0.3/0.13 um) drives
-an NMOS of 0.5/0.13 um from out to ground, which sets the latch to out low, so UP and DN are low and the DAC idles
-while EN is low. The latch nodes and their buffers are untouched, so the comparator's offset and hysteresis should
-not move. The alternative on the bench alone, ``.nodeset v(up)=0 v(dn)=0``, breaks the symmetry but does not choose
-the state (the trial ended with UP high). Neither change is applied. The trials ran on copies of the cell and the
-deck under ``build/crossings/trial``.
+We gave the comparator a defined power-down state. A PMOS of 0.5/0.13 um gated by EN (xl9) pulls outb high while
+EN is low, which sets the latch to out low, so UP and DN are low and the DAC idles. An always-off copy (xl10) gives
+out the same drain load, and the latch nodes and their buffers are untouched. Before that we tried a local inverter
+on EN driving an NMOS from out to ground, and a nodeset on the bench alone, which breaks the symmetry but does not
+choose the state (the trial ended with UP high). The trials ran on copies of the cell and the deck under
+``build/crossings/trial``. The powerdown bench now also prints whether UP and DN are low, and the project row
+powerdown_outputs in ``signoff/bridgekey.toml`` holds it at every corner.
 
 =============  ========  ====================  =========  ============  =========
 Trial          Crossing  UP, UPB at 2 to 3 us  idd_ua     strongarm_na  dac_rz_na
@@ -198,9 +199,13 @@ reset NMOS     ff_wcs    0 V, 1.32 V           0.278      36.3          13.5
 reset NMOS     ff_hot    not read              0.278      36.3          13.5
 reset NMOS     ss_cold   not read              0.0013     0.116         0.051
 reset NMOS     tt        not read              0.0091     0.772         0.263
+PMOS on outb   ff_wcs    UP and DN low         0.281      40.0          13.5
+PMOS on outb   ff_hot    not read              0.281      40.0          13.5
+PMOS on outb   ss_cold   not read              0.0013     0.115         0.051
+PMOS on outb   tt        not read              0.0091     0.799         0.263
 =============  ========  ====================  =========  ============  =========
 
-With the reset NMOS the column converts as before:
+With the reset NMOS the column converted as before:
 
 ==========  ========  ==========  ==============  ==============  =========
 Trial       Crossing  wrong_bits  half_mv_cycles  wake_to_bit_us  active_mw
@@ -245,11 +250,28 @@ Other figures
   ss_bcs, 11 and 13 degrees above their limits.
 - Apart from the failure above, the power-down current is highest at ff_low, 0.25 uA.
 
+Front end on the extraction
+---------------------------
+
+gm_fc and int1 were drawn after the runs above. frontend_loops was run again at every crossing on their extracted
+netlists (``signoff sim benches/crossings.toml frontend_loops`` without ``--schematic``):
+
+========  ===========  ================  ==============
+Crossing  int1_pm_deg  int1_cmfb_pm_deg  gm_cmfb_pm_deg
+========  ===========  ================  ==============
+Limit     min 55       min 45            min 45
+ss_cold   88.00        62.63             64.35
+ss_hot    86.15        62.57             66.53
+ff_low    80.24        58.11             61.32
+ff_cold   81.82        57.88             56.67
+ss_bcs    80.87        56.67             61.10
+ff_wcs    87.67        64.70             62.48
+========  ===========  ================  ==============
+
 Open
 ----
 
-- The power-down row at ff_wcs fails until the comparator or the bench is changed. ``make crossings`` is then to
-  be run again.
-- Every run used the schematic netlists. gm_fc and int1 are now drawn, and their extraction is still to be run at
-  the crossings.
+- The column, offset and powerdown runs used the schematic netlists. Only frontend_loops was run again on the
+  extraction.
+- After the comparator change only the powerdown runs in the table of trials were repeated.
 - Each crossing has one nominal run and no mismatch. column_word and column_wait were not run at the crossings.

@@ -202,6 +202,80 @@ Offset bench
   cell alone fed from an ideal 250 uA gave -0.14 mV and 2.96 mV over 300 seeds. The ratio of the offset row is
   therefore taken with its confidence interval from the larger record below.
 
+Mismatch record
+---------------
+
+``make mismatch`` ran the offset bench over 120 samples at tt, the same seeds 1 to 30 at ss_cold and ff_hot and at
+the four temperature and supply limits of the tt process, and the bridge cell alone over 300 samples, all on the
+schematic. It ran before the offset bench got trtol = 1 and its .ic lines. Two of its 210 offset runs stopped with
+'timestep too small' (seed 17 at tt and seed 23 at ff_hot) and were run again from the same netlist with trtol = 1.
+``python3 -m tools.mismatch_record build/mismatch`` gives, with 90% confidence intervals:
+
+===================================== ======= ====================== =========
+Figure                                Samples Sigma (mV), 90% bounds Mean (mV)
+===================================== ======= ====================== =========
+Readout offset                        120     0.481 (0.435 to 0.539) -0.013
+Bridge output, same samples           120     2.811 (2.542 to 3.149) +0.079
+Bridge cell alone, from column source 300     2.652 (2.486 to 2.844) +0.060
+===================================== ======= ====================== =========
+
+The ratio of offset to bridge sigma is 0.171 (0.147 to 0.199) on the same samples and 0.181 (0.160 to 0.206)
+against the bridge cell alone, so even the upper bound is near the design target of 0.20 and well under the
+specification's 0.35. Every one of the 30 seeds converts at ss_cold and ff_hot, and its offset there lies within
+0.11 mV of its tt value (the record prints each).
+
+Offset drift of one die, the same 30 seeds at the tt process against 27 C and 1.2 V. The unstable share is the
+expected fraction of cells that lie between a die's enrolled threshold and its drifted one, for a bridge sigma of
+2.81 mV (about 1.4% for each 0.1 mV of drift).
+
+=========== ======= =============== ================
+Temperature Supply  Drift, rms (uV) Unstable bits
+=========== ======= =============== ================
+0 C         1.08 V  14.8            0.14%
+0 C         1.32 V  15.9            0.18%
+85 C        1.08 V  32.9            0.35%
+85 C        1.32 V  32.3            0.32%
+=========== ======= =============== ================
+
+The drift is largest when hot, as the first cut's review sweep found (20 to 47 uV rms), and the Gm's new sizing did
+not raise it.
+
+Operating point and time steps
+------------------------------
+
+- The column's operating point at ss_cold was found only by source stepping, because in power-down X1, X2, the
+  summing nodes and int2's capacitor plates sit between off devices with no DC path. The column and offset benches
+  now give every node 1 Tohm to ground (at most 1.3 pA a node), and the column at ss_cold converges by dynamic gmin
+  stepping (scratch run, schematic).
+- The offset bench then still needed source stepping in 26 of 120 samples at tt (``make mismatch``, schematic).
+  With EN high and CLK low, CK is high, so both StrongARMs evaluate at the operating point with a balanced input,
+  and gmin stepping finds their latches at the metastable point (0.56 V on both latch nodes in seed 1). Nodesets
+  on the latch nodes let seeds 14, 21, 22 and 106 of the schematic converge by gmin stepping, but on the extracted
+  netlist gmin stepping still ended at the metastable point in seed 2, and seeds 1, 8, 10 and 16 of 16 still took
+  source stepping. The bench now holds both latches decided to 0 with .ic for the operating point, which gives
+  every sample the same start. Whether the remaining samples then converge by gmin stepping is read from the
+  sign-off run's logs (see the mismatch record below).
+- With an ideal IBIAS, 3 of 120 runs of a drift sweep of the first cut stopped with 'timestep too small, trouble
+  with node ibias'. The bench source now has the 20 Mohm and 0.5 pF of the system's cascoded mirror and 0.3 pF of
+  line, but seed 17 of the tt record (``make mismatch``) still stopped in the same way at a falling clock edge
+  (525.9 ns), with its operating point found by gmin stepping and every node voltage normal at the stop. On a copy
+  of that run trtol = 1, reltol = 1e-4, vntol = 1e-5, abstol = 1e-10, gmin = 1e-10 or removing bias_gen's IBIAS
+  pull-down each let it through, while itl4 = 50 and maxord = 2 did not. So it is a Newton failure of the transient
+  at one time point, which any small change of the step sequence moves, rather than a fault of the circuit. The
+  offset bench now runs with trtol = 1, at about 1.8 times the run time. Seed 1 gave -0.9814 mV with it against
+  -0.9818 mV without.
+
+Comparator state in power-down
+------------------------------
+
+At the crossing of ff transistors with wcs passives at 1.32 V and 85 C, the power-down bench drew 170 uA
+(``make crossings``, schematic). With EN low both latch nodes of each StrongARM are held at VDD, so the NOR latch at
+its output only holds, and the operating point put it at its balanced point with UP, UPB, DN and DNB all at 0.68 V.
+A noiseless simulation never leaves that point, and both NOR gates and the DAC's steering gates conducted. A PMOS
+gated by EN now pulls UPB and DNB high in power-down, so UP and DN are low, with an always-off copy on the other
+output for equal loading. The power-down current at that crossing is then 0.28 uA, as at ff_hot. The power-down
+bench prints whether UP and DN are low, and a project row holds it at every corner.
+
 Column waiting in reset
 -----------------------
 

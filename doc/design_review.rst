@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
-by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3.
-Each row gives the failing case, its severity, the fix (or the reason for none), and the test or run that covers it.
-"Open" means the covering run is not part of the project yet. Figures in the table come from ngspice runs of the
-schematics; no layout is drawn yet.
+by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
+and a review of the first cut, which ran the benches, added F1 to F6. Each row gives the failing case, its severity,
+the fix (or the reason for none), and the test or run that covers it. "Open" means the covering run is not part of
+the project yet. Figures in the table come from ngspice runs of the schematics, except where a row names the
+extracted layout of gm_fc and int1.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +44,11 @@ schematics; no layout is drawn yet.
    * - R5
      - int1_pm was judged on the schematic.
      - Serious
-     - gm_fc and int1 get their layout keys once drawn, so ``frontend_loops`` simulates their extraction. Its loop-gain
-       method uses cell ports only, so the same deck serves the extracted netlist.
-     - Open: the layout is not drawn yet.
+     - gm_fc and int1 are drawn (``layout/frontend.py``) and have their layout keys, so ``frontend_loops``, ``column``,
+       ``column_word`` and ``offset`` simulate their capacitance extraction. The loop-gain method uses cell ports only,
+       and the bench feeds the bias as bias_gen does, so it holds no block but the drawn two.
+     - Closed: ``signoff/frontend.toml`` (DRC, LVS, extraction, int1_pm on the extraction at every corner) and
+       ``frontend_loops`` in ``signoff/bridgekey.toml``.
    * - R6
      - With int2 one period behind, k = 0.5 puts the loop's poles on the unit circle.
      - Minor
@@ -111,3 +114,40 @@ schematics; no layout is drawn yet.
      - Each column holds its own integrators in reset from its stop until the next row converts.
      - RTL bench; ``column_wait`` bench (``make column-wait``, outside CI): a +7.3 mV cell, 124 periods in reset, then
        a -0.44 mV cell, which decides as from a fresh start at every corner (design notes).
+   * - F1
+     - A design note said that .noise reports no device noise for the kit's PSP transistors.
+     - Minor
+     - The note is corrected. A .noise run of one sg13_lv_nmos stage through ``signoff sim`` lists its channel
+       thermal and flicker noise and the rppd's noise. With KLU selected the same deck refuses .noise.
+     - Scratch .noise deck (design notes); the model bench will run .noise at every corner (open).
+   * - F2
+     - function_typical has no row parameter to split column_word, so its one run must stay within 30 minutes with the
+       extraction.
+     - Minor
+     - column_word stays one run. The extraction made a 1.2 us cut of the column 16% slower than the schematic.
+     - Bench times of the CI run in the README.
+   * - F3
+     - The column's operating point at ss_cold was found only by source stepping, and with other test cells not at
+       all. In power-down X1, X2, the summing nodes and int2's plates have no DC path.
+     - Serious
+     - The column and offset benches give every node 1 Tohm to ground (at most 1.3 pA a node). In the offset bench
+       the comparators evaluate at the operating point, and nodesets start their latches decided.
+     - ``column``, ``column_word`` and ``offset`` logs at every corner and in the mismatch samples (design notes).
+   * - F4
+     - 3 of 120 offset runs of a drift sweep stopped with 'timestep too small, trouble with node ibias', and the
+       benches fed IBIAS from an ideal source.
+     - Serious
+     - IBIAS now has 20 Mohm and 0.5 pF, and 0.3 pF of line. That did not cure the stop, which is a Newton failure
+       at one time point that any small change of tolerance moves. The offset bench runs with trtol = 1.
+     - ``make mismatch`` (design notes); ``offset`` samples in CI.
+   * - F5
+     - The column bench did not keep X1 and X2, so a conversion could not be read from its trace.
+     - Minor
+     - ``column.txt`` holds x1 and x2.
+     - ``column`` bench.
+   * - F6
+     - The 30 offset samples of CI showed a bridge mean of +1.75 mV that the notes left unexplained.
+     - Minor
+     - It is the chance of the first 30 seeds. The ratio is also given with its confidence interval from 120 loop
+       samples and 300 bridge cells.
+     - ``make mismatch`` (design notes).

@@ -10,11 +10,13 @@ xcmpd vdd vss ck x2n x2p x1n x1p vqh vql dn dnb en strongarm
 xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
 
 * ESTIMATED WIRE LOADS
-* Metal2/3 at about 0.2 fF/um over the readout's 150 um height, plus vias.
-cw_sump sump vss 15f
-cw_sumn sumn vss 15f
-cw_x1p x1p vss 20f
-cw_x1n x1n vss 20f
+* Metal2/3 at about 0.2 fF/um over the readout's 150 um height, plus vias. The drawn gm_fc and int1 carry their
+* own extracted wiring (16 to 22 fF on SUMP, SUMN, X1P and X1N), so only the branches to dac_rz, int2 and the
+* comparators are estimated here.
+cw_sump sump vss 5f
+cw_sumn sumn vss 5f
+cw_x1p x1p vss 10f
+cw_x1n x1n vss 10f
 cw_x2p x2p vss 20f
 cw_x2n x2n vss 20f
 cw_vcm vcm vss 40f

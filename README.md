@@ -57,13 +57,19 @@ about 11 us and takes about 24 minutes of one core; the whole of CI took 25 minu
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog, Yosys and Python 3 with NumPy and pytest. Only a `signoff run` whose last line is
+d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and a
+Python with KLayout's module as `$PYTHON_EXE`. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 - `make` builds the logic and runs one column at typical, and prints each cell's bit, dV and cycles to decision.
 - `make test` runs the Python and RTL tests, then `signoff run` on each configuration in `signoff/`. This is the
   command that CI runs.
+- `make layout` draws gm_fc and int1 into `build/gds/` with KLayout's Python module (`$PYTHON_EXE`), and
+  `make layout-png` redraws `doc/layout_frontend.png`.
 - `make column-wait` runs the case of a column that stops early and waits 128 periods in reset (outside CI).
+- `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges,
+  and `make mismatch` the offset record over 120 samples, the extreme corners and the temperature and supply limits
+  (both outside CI, recorded in `doc/crossings.rst` and `doc/design_notes.rst`).
 - `make loop` prints the behavioural loop's state bounds and stop figures.
 
 ## Layout of the repository
@@ -73,8 +79,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 | `cells/` | one leaf block a file: bridge_cell, column_source, row_driver, gm_fc, int1, int2, strongarm, dac_rz, clock_gen, bias_gen, logic_switch |
 | `levels/` | readout and column, which instantiate the leaves and are included by the benches |
 | `benches/` | ngspice decks and the scripts that read their waveforms |
+| `layout/` | the klayout.db script that draws gm_fc and int1, and the script that plots them |
 | `rtl/` | the conversion control and its co-simulation wrappers |
 | `bridgekey/` | Python: the behavioural loop and the waveform measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tools/` | Python: the loop constants, the mismatch record and the crossing tables |
+| `signoff/` | the sign-off configurations (whole macro, drawn front end), the locked limits and the pending list |
+| `doc/` | design review, design notes, the crossing record and the layout plot |
 | `tests/` | Python tests, RTL benches, planted faults and test inputs |
