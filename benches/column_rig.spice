@@ -1,7 +1,8 @@
 * SUPPLIES
-* Every node gets 1 Tohm to ground (at most 1.3 pA). In power-down X1, X2, the summing nodes and int2's plates
+* Every node gets 10 Gohm to ground (at most 0.13 nA). In power-down X1, X2, the summing nodes and int2's plates
 * sit between off devices with no DC path, and without it the operating point is found only by source stepping.
-.option rshunt=1e12
+* 1 Tohm was too weak for the extracted front end at ss_cold.
+.option rshunt=1e10
 * vdd feeds the column's own circuits, vddr the row drivers, which 16 columns share.
 vss vss 0 0
 vsupply vdd 0 {vdd}

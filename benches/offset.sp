@@ -14,10 +14,10 @@ offset: input-referred offset and full scale of one readout, and the output of o
 .include ../levels/readout.spice
 
 * SUPPLIES
-* Every node gets 1 Tohm to ground (at most 1.3 pA), so that int2's plates between open switches have a DC path.
+* Every node gets 10 Gohm to ground (at most 0.13 nA), so that int2's plates between open switches have a DC path.
 * With the default trtol of 7 one sample in about sixty stopped with 'timestep too small' at a clock edge; trtol = 1
 * keeps the truncation-error steps tighter, at about 1.8 times the run time.
-.option rshunt=1e12 trtol=1
+.option rshunt=1e10 trtol=1
 vss vss 0 0
 vsupply vdd 0 {vdd}
 

@@ -244,9 +244,11 @@ Operating point and time steps
 ------------------------------
 
 - The column's operating point at ss_cold was found only by source stepping, because in power-down X1, X2, the
-  summing nodes and int2's capacitor plates sit between off devices with no DC path. The column and offset benches
-  now give every node 1 Tohm to ground (at most 1.3 pA a node), and the column at ss_cold converges by dynamic gmin
-  stepping (scratch run, schematic).
+  summing nodes and int2's capacitor plates sit between off devices with no DC path. With 1 Tohm from every node
+  to ground the schematic column at ss_cold converged by dynamic gmin stepping, but with gm_fc and int1 extracted it
+  took source stepping again, as did two of the 30 offset samples, while 10 Gohm converged by gmin stepping in both
+  (copies of the sign-off run's decks). The column and offset benches now give every node 10 Gohm to ground, at
+  most 0.13 nA a node against the 0.7 mW of the column.
 - The offset bench then still needed source stepping in 26 of 120 samples at tt (``make mismatch``, schematic).
   With EN high and CLK low, CK is high, so both StrongARMs evaluate at the operating point with a balanced input,
   and gmin stepping finds their latches at the metastable point (0.56 V on both latch nodes in seed 1). Nodesets

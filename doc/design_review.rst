@@ -130,8 +130,8 @@ extracted layout of gm_fc and int1.
      - The column's operating point at ss_cold was found only by source stepping, and with other test cells not at
        all. In power-down X1, X2, the summing nodes and int2's plates have no DC path.
      - Serious
-     - The column and offset benches give every node 1 Tohm to ground (at most 1.3 pA a node). In the offset bench
-       the comparators evaluate at the operating point, and nodesets start their latches decided.
+     - The column and offset benches give every node 10 Gohm to ground (at most 0.13 nA a node). In the offset bench
+       the comparators evaluate at the operating point, and .ic holds their latches decided for it.
      - ``column``, ``column_word`` and ``offset`` logs at every corner and in the mismatch samples (design notes).
    * - F4
      - 3 of 120 offset runs of a drift sweep stopped with 'timestep too small, trouble with node ibias', and the
