@@ -20,7 +20,7 @@ xmnkx bpx en vss vss sg13_lv_nmos w=2u l=0.13u            ; power-down cut
 
 * INPUT PAIR
 xmt tail igm vdd vdd sg13_lv_pmos w=40u l=2u ng=4         ; 20 uA tail
-xmi1 fp inp tail vdd sg13_lv_pmos w=120u l=1u ng=12       ; 120 um2 for offset and flicker noise, gm 0.27 mS at 10 uA; 1 um so dl mismatch stays small
+xmi1 fp inp tail vdd sg13_lv_pmos w=120u l=1u ng=12       ; 120 um2 for offset and flicker noise, gm 0.26 mS at 10 uA; 1 um so dl mismatch stays small
 xmi2 fn inn tail vdd sg13_lv_pmos w=120u l=1u ng=12
 
 * FOLDED CASCODE

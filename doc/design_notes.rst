@@ -42,6 +42,11 @@ step, and the column benches carry no logic output buffers or header, which the 
 this rate the column bench takes about 7 minutes at tt and column_word about 24 minutes with other runs sharing
 the machine, past the 10-minute aim for one run.
 
+With gm_fc and int1 extracted, a 1.2 us cut of the column took 213 s against 184 s on the schematic (scratch runs
+side by side on a loaded machine), and in the CI run column_word took 28 minutes of its 30. The extracted front end
+has one transistor for each finger, 162 against the schematic's 73. A 2 ns print step saved only 6% on the same
+cut, so the deck keeps 1 ns.
+
 Bias, column source and test cells
 ----------------------------------
 
@@ -143,6 +148,11 @@ well taps surround each matched group. These failures were met on the way to a c
   1.35 pF, and holds no block but the drawn two.
 - Six bias resistors and capacitors added to frontend_loops took names (cref3 to cref6) that the deck already used,
   and ngspice refused the whole deck. They are now rmir and cmir.
+- The planted circuit fault typed one of int1's Miller capacitors small in ``cells/int1.spice``. With int1 drawn,
+  every bench simulates its extraction, so a schematic edit no longer reaches the simulation and the fault could
+  not be caught. The circuit fault now types one of int2's Miller capacitors 6 um a side instead of 16 um, which
+  takes int2_pm to 44 to 47 degrees (scratch runs at the three corners), and the drawn int1 has its own planted
+  fault in the layout script, caught by LVS.
 
 Second integrator and comparator
 --------------------------------

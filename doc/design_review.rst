@@ -124,7 +124,8 @@ extracted layout of gm_fc and int1.
      - function_typical has no row parameter to split column_word, so its one run must stay within 30 minutes with the
        extraction.
      - Minor
-     - column_word stays one run. The extraction made a 1.2 us cut of the column 16% slower than the schematic.
+     - column_word stays one run. The extraction made a 1.2 us cut of the column 16% slower than the schematic
+       (scratch runs), and column_word took 28 of its 30 minutes in the CI run.
      - Bench times of the CI run in the README.
    * - F3
      - The column's operating point at ss_cold was found only by source stepping, and with other test cells not at

@@ -7,8 +7,9 @@ column stops as soon as the sign of its double sum is certain, so a strong cell 
 0.5 mV cell 10 to 11.
 
 Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rhigh resistors and cap_cmim
-capacitors. The conversion control is synthesisable SystemVerilog. The supply is 1.08 to 1.32 V, the junction
-temperature 0 to 85 C, and the 20 MHz clock and the 10 uA bias current come from the system.
+capacitors. The Gm and the first integrator are drawn by a short klayout.db script, and their extraction is
+simulated wherever they appear. The conversion control is synthesisable SystemVerilog. The supply is 1.08 to
+1.32 V, the junction temperature 0 to 85 C, and the 20 MHz clock and the 10 uA bias current come from the system.
 
 ```
  IBIAS  CLK  EN                                                     KEY[319:0]  KEY_VALID
@@ -26,33 +27,69 @@ temperature 0 to 85 C, and the 20 MHz clock and the 10 uA bias current come from
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in ngspice: the `signoff run` that `.ci/run`
-made on this revision, in a clean clone (no layout is drawn yet). The worst value is over the corners tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in
-`signoff/` and `signoff/pending`.
+Every figure below comes from the `signoff run` that `.ci/run` made on this revision in a clean clone. gm_fc and
+int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
+blocks are schematics with estimated wire loads. The worst value is over the corners tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in `signoff/` and
+`signoff/pending`.
 
 | Figure | tt | Worst, corner | Limit | Bench |
 |---|---|---|---|---|
 | Wrong bits, +0.5 mV and -0.5 mV test cells | 0 | 0 | 0 | `column` |
 | Cycles to decision, slower 0.5 mV cell | 10 | 11, ff_hot | 128 | `column` |
-| Enable to the first correct bit, 2 mV cell | 1.85 us | 1.85 us, ss_cold | 5 us | `column` |
+| Enable to the first correct bit, 2 mV cell | 1.85 us | 1.90 us, ff_hot | 5 us | `column` |
 | Wrong bits, whole column of 20 cells | 0 | | 0 | `column_word` (tt only) |
 | Active power, one readout and its column | 0.87 mW | | 2 mW | `column` (tt only) |
-| Power-down current, one readout and its column | 0.009 uA | 0.28 uA, ff_hot | 1 uA | `powerdown` |
-| Readout offset sigma, 30 samples | 0.76 mV | | | `offset` |
-| Bridge output sigma, same samples | 2.57 mV | | | `offset` |
-| Offset over bridge sigma | 0.295 | | 0.35 | `offset` |
-| int1 phase margin | 85.7 deg | 81.8 deg, ff_hot | 55 deg | `frontend_loops` |
-| int1 output common-mode phase margin | 62.4 deg | 60.1 deg, ff_hot | 45 deg | `frontend_loops` |
-| Gm common-mode phase margin | 63.3 deg | 61.2 deg, ff_hot | 45 deg | `frontend_loops` |
-| int2 phase margin | 73.2 deg | 70.3 deg, ff_hot | 55 deg | `int2_loops` |
-| int2 output common-mode phase margin | 79.6 deg | 79.4 deg, ss_cold | 45 deg | `int2_loops` |
+| Power-down current, one readout and its column | 0.009 uA | 0.28 uA, ff_hot | 1 uA | `powerdown` (schematic) |
+| UP and DN held low in power-down | yes | yes | yes | `powerdown` (schematic) |
+| Readout offset sigma, 30 samples | 0.40 mV | | | `offset` |
+| Bridge output sigma, same samples | 2.90 mV | | | `offset` |
+| Offset over bridge sigma | 0.138 | | 0.35 | `offset` |
+| Bridge cell sigma, 30 samples | 3.10 mV | | | `bridge_cell` (schematic) |
+| int1 phase margin | 84.4 deg | 80.4 deg, ff_hot | 55 deg | `frontend_loops` |
+| int1 output common-mode phase margin | 60.9 deg | 58.8 deg, ff_hot | 45 deg | `frontend_loops` |
+| Gm common-mode phase margin | 61.0 deg | 59.0 deg, ff_hot | 45 deg | `frontend_loops` |
+| int2 phase margin | 73.3 deg | 70.4 deg, ff_hot | 55 deg | `int2_loops` (schematic) |
+| int2 output common-mode phase margin | 79.6 deg | 79.3 deg, ss_cold | 45 deg | `int2_loops` (schematic) |
 | Wake-up to a valid key, every cell at its longest conversion | 132.5 us | | 150 us | `logic` (RTL in Icarus) |
 
-The test cells are sized at tt, where the column source gives the highest bridge voltage, and measure +2.00, +0.50
-and -0.50 mV there (0.49 mV at ss_cold and ff_hot). The power figure covers the column's own supply and 1/16 of the
-row drivers' supply; the logic's own power will come from the flow's power report. A run of `column_word` simulates
-about 11 us and takes about 24 minutes of one core; the whole of CI took 25 minutes on 8 cores.
+The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
+measure +2.01, +0.50 and -0.50 mV there (0.49 mV at ss_cold, 0.50 mV at ff_hot). The power figure covers the
+column's own supply and 1/16 of the row drivers' supply; the logic's own power will come from the flow's power
+report. The extracted netlist draws its mismatch in another order than the schematic, so the 30 offset samples are
+other dies than the schematic's seeds 1 to 30. Thirty samples give a sigma only to about a fifth; the mismatch
+record of `make mismatch` (schematic, 120 loop samples and 300 bridge cells) gives an offset sigma of 0.481 mV
+(0.435 to 0.539 mV at 90% confidence), a bridge sigma of 2.81 mV and a ratio of 0.171 (0.147 to 0.199), and its
+drift at the temperature and supply limits implies at most 0.35% unstable bits (`doc/design_notes.rst`). Every
+block's shortest bench was also run at the crossings of the ranges (`doc/crossings.rst`).
+
+### Drawn cells
+
+`layout/frontend.py` draws the Gm and the first integrator from the kit's PCells. `signoff/frontend.toml` checks
+them with the kit's DRC deck, LVS and a capacitance extraction, and holds int1_pm on that extraction; in the CI run
+both cells had no DRC error, matched their schematics, and int1_pm was 80.4 to 88.0 deg over the corners.
+
+| Cell | Size | Area | Extracted wiring |
+|---|---|---|---|
+| gm_fc | 40.1 x 77.7 um | 3114 um2 | 305 fF |
+| int1 | 78.0 x 46.8 um | 3653 um2 | 150 fF |
+
+![gm_fc (left) and int1 (right)](doc/layout_frontend.png)
+
+### Run times
+
+Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 29 minutes.
+
+| Bench | Time a run |
+|---|---|
+| `column_word` | 28 min, against its limit of 30 |
+| `column` | 8 to 9 min |
+| `offset` | 3 to 4 min a sample, 30 samples |
+| `powerdown` | 4 to 5 min |
+| `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s |
+
+column_word's 28 minutes leave little margin. The extraction made a 1.2 us cut of the column 16% slower than the
+schematic, and the extracted front end has one transistor for each finger (162 against the schematic's 73).
 
 ## Using it
 
