@@ -3,7 +3,7 @@
 * sit between off devices with no DC path, and without it the operating point is found only by source stepping.
 * 1 Tohm was too weak for the extracted front end at ss_cold.
 * The column decks run the trapezoidal rule on KLU: on a 2.5 us cut with the extracted front end that took 294 s
-* against 425 s with gear on the default solver, which column_word's 30 minutes need. No column deck runs .noise.
+* against 380 s with gear on KLU, which column_word's 30 minutes need. No column deck runs .noise.
 .option rshunt=1e10 klu method=trap
 * vdd feeds the column's own circuits, vddr the row drivers, which 16 columns share.
 vss vss 0 0

@@ -43,9 +43,13 @@ this rate the column bench takes about 7 minutes at tt and column_word about 24 
 the machine, past the 10-minute aim for one run.
 
 With gm_fc and int1 extracted, a 1.2 us cut of the column took 213 s against 184 s on the schematic (scratch runs
-side by side on a loaded machine), and in the CI run column_word took 28 minutes of its 30. The extracted front end
-has one transistor for each finger, 162 against the schematic's 73. A 2 ns print step saved only 6% on the same
-cut, so the deck keeps 1 ns.
+side by side on a loaded machine), and in two CI runs column_word took 28.1 and 29.6 minutes of its 30. The
+extracted front end has one transistor for each finger, 162 against the schematic's 73. On a 2.5 us cut of the
+extracted column, gear took 425 s on the default solver and 398 s on KLU, run side by side. In a second set of four
+runs side by side, gear on KLU took 380 s, the same with a 2 ns print step 352 s, and the trapezoidal rule on KLU
+294 s. The column decks (column, column_word and column_wait) now run the trapezoidal rule on KLU, and the other
+decks keep gear. None of the column decks runs .noise, which KLU refuses. In the next CI run every figure of the
+column benches was unchanged, and column_word took 24.4 minutes.
 
 Bias, column source and test cells
 ----------------------------------
@@ -265,8 +269,9 @@ Operating point and time steps
   on the latch nodes let seeds 14, 21, 22 and 106 of the schematic converge by gmin stepping, but on the extracted
   netlist gmin stepping still ended at the metastable point in seed 2, and seeds 1, 8, 10 and 16 of 16 still took
   source stepping. The bench now holds both latches decided to 0 with .ic for the operating point, which gives
-  every sample the same start. Whether the remaining samples then converge by gmin stepping is read from the
-  sign-off run's logs (see the mismatch record below).
+  every sample the same start. In the CI run of the final benches, with 10 Gohm shunts (above), the column at all
+  three corners, column_word and all 30 offset samples converged by dynamic gmin stepping. The powerdown bench at
+  ss_cold still takes source stepping; it has no shunts, because they would add to the current it measures.
 - With an ideal IBIAS, 3 of 120 runs of a drift sweep of the first cut stopped with 'timestep too small, trouble
   with node ibias'. The bench source now has the 20 Mohm and 0.5 pF of the system's cascoded mirror and 0.3 pF of
   line, but seed 17 of the tt record (``make mismatch``) still stopped in the same way at a falling clock edge

@@ -125,7 +125,8 @@ extracted layout of gm_fc and int1.
        extraction.
      - Minor
      - column_word stays one run. The extraction made a 1.2 us cut of the column 16% slower than the schematic
-       (scratch runs), and column_word took 28 of its 30 minutes in the CI run.
+       (scratch runs), and column_word took 28 to 30 of its 30 minutes in CI. The column decks now run the
+       trapezoidal rule on KLU, which made a cut of the column about 23% faster than gear.
      - Bench times of the CI run in the README.
    * - F3
      - The column's operating point at ss_cold was found only by source stepping, and with other test cells not at

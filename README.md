@@ -78,18 +78,19 @@ both cells had no DRC error, matched their schematics, and int1_pm was 80.4 to 8
 
 ### Run times
 
-Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 29 minutes.
+Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 26 minutes.
 
 | Bench | Time a run |
 |---|---|
-| `column_word` | 28 min, against its limit of 30 |
-| `column` | 8 to 9 min |
-| `offset` | 3 to 4 min a sample, 30 samples |
-| `powerdown` | 4 to 5 min |
+| `column_word` | 24 min, against its limit of 30 |
+| `column` | 7 min |
+| `offset` | 3 to 4.5 min a sample, 30 samples |
+| `powerdown` | 5 min |
 | `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s |
 
-column_word's 28 minutes leave little margin. The extraction made a 1.2 us cut of the column 16% slower than the
-schematic, and the extracted front end has one transistor for each finger (162 against the schematic's 73).
+The extracted front end has one transistor for each finger (162 against the schematic's 73), and with gear
+column_word took 28 to 30 minutes. The column decks now run the trapezoidal rule on the KLU solver, which gave the
+same figures in the CI run and leaves column_word 6 minutes of margin.
 
 ## Using it
 
