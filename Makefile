@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column column-wait crossings layout layout-png mismatch rtl test test-python test-rtl signoff loop clean
+.PHONY: all column column-wait crossings layout layout-png mismatch rtl test test-python test-rtl signoff loop datasheet-plots clean
 
 all: column
 
@@ -66,6 +66,21 @@ crossing.%:
 	  $(case.$(firstword $(subst ., ,$*))) $(bench.$(lastword $(subst ., ,$*))) --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
+# CONTROL LOGIC THROUGH THE STOCK FLOW
+# flow runs the kit's OpenROAD flow afresh into build/flow on two threads, and flow-figures runs it only when a
+# source has changed since, then times the layout at each corner.
+.PHONY: flow flow-figures
+FLOW_SOURCES := rtl/bridgekey_ctrl.sv $(filter-out flow/slack.tcl,$(wildcard flow/*))
+
+flow:
+	flow/run.sh
+
+build/flow/done: $(FLOW_SOURCES)
+	flow/run.sh
+
+flow-figures: build/flow/done
+	python3 -m tools.flow_figures build/flow
+
 # TESTS
 test: test-python test-rtl signoff
 
@@ -80,6 +95,13 @@ signoff: rtl layout
 
 loop:
 	python3 -m tools.loop_constants
+
+# DATASHEET PLOTS
+# PNG files in doc/ from a full sign-off run, or from the run folder that PLOT_RUN names.
+PLOT_RUN ?= build/signoff/bridgekey
+
+datasheet-plots:
+	python3 -m tools.datasheet_plots $(PLOT_RUN)
 
 clean:
 	rm -rf build

@@ -170,6 +170,9 @@ meas ac int1_ugf_hz when loop_db=0 fall=1
 meas ac int1_phase find loop_deg at=int1_ugf_hz
 let int1_pm_deg = int1_phase + 180 - 360*(int1_phase gt 0)
 meas ac int1_loop_1mhz_db find loop_db at=1e6
+set wr_singlescale
+set wr_vecnames
+wrdata int1_loop.txt loop_db loop_deg
 
 * INT1 COMMON-MODE LOOP
 let iref = -(i(vgxp3) + i(vgxn3))

@@ -30,16 +30,16 @@ xmc1 sump bcn fp vss sg13_lv_nmos w=4u l=2u               ; 5 uA cascode, long f
 xmc2 sumn bcn fn vss sg13_lv_nmos w=4u l=2u
 xmq1 sump bp lp vdd sg13_lv_pmos w=4u l=1u                ; p cascode
 xmq2 sumn bp ln vdd sg13_lv_pmos w=4u l=1u
-xml1 lp cg vdd vdd sg13_lv_pmos w=2.8u l=1.4u             ; 5 uA load; W/L 2 lowers its gm for offset, 4 um2 keeps the CMFB pole
-xml2 ln cg vdd vdd sg13_lv_pmos w=2.8u l=1.4u
+xml1 lp cg vdd vdd sg13_lv_pmos w=1.4u l=2.8u             ; 5 uA load; W/L 0.5 for a low gm against offset and flicker, 4 um2 keeps the CMFB pole
+xml2 ln cg vdd vdd sg13_lv_pmos w=1.4u l=2.8u
 
 * COMMON-MODE FEEDBACK
 xms1 cs sump ct vss sg13_lv_nmos w=10u l=2u               ; weak inversion, leaves room for the tail at 0.5 V
 xms2 cs sumn ct vss sg13_lv_nmos w=10u l=2u
 xmr1 cg vcm ct vss sg13_lv_nmos w=10u l=2u               ; reference half of the CMFB pair, same size as the sense half
 xmr2 cg vcm ct vss sg13_lv_nmos w=10u l=2u
-xmd cg cg vdd vdd sg13_lv_pmos w=1.4u l=1.4u              ; half a load
-xms cs cs vdd vdd sg13_lv_pmos w=1.4u l=1.4u              ; same drain voltage on the sense side
+xmd cg cg vdd vdd sg13_lv_pmos w=0.7u l=2.8u              ; half a load
+xms cs cs vdd vdd sg13_lv_pmos w=0.7u l=2.8u              ; same drain voltage on the sense side
 xmdu cg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; pull-up in power-down
 xmt2 ct bcb ctx vss sg13_lv_nmos w=16u l=2u ng=8          ; 5 uA tail
 xmtx ctx en vss vss sg13_lv_nmos w=2u l=0.13u             ; power-down cut

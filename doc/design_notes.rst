@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes keep each design failure with its cause and fix. Their figures come from ngspice runs of the
-schematics, in scratch decks where no bench is named, except the loop constants, which come from the behavioural
-model in ``bridgekey/loop.py``. No layout is drawn yet.
+schematics, in scratch decks where no bench is named, except where a note names the extracted layout of gm_fc and
+int1, the behavioural loop in ``bridgekey/loop.py`` or the model in ``bridgekey/model.py``.
 
 Loop constants
 --------------
@@ -314,3 +314,92 @@ Row 1 decides in exactly the periods of a fresh cell of the same size in the col
 cell overloads the loop (about 1.8 times full scale), and X1 reaches about 430 mV within 4 periods. The saturation
 rule ends that conversion and the reset clears X1 within about 30 ns. The run stops at row 1's decision, because
 row 2 is selected only after row 1's own wait of 6.5 us.
+
+Model of errors and noise
+-------------------------
+
+``bridgekey/model.py`` runs the loop of ``bridgekey/loop.py`` with the circuit's own figures and the decimator's
+stop rule as the RTL has it (T = 6, S = 4, timeout 128). The ``model`` bench (``benches/model_bench.py``) takes
+every figure from block simulations at its own corner, through the netlists that signoff hands it:
+
+- ``benches/model/loop.sp`` opens the quantizer and drives the DAC from the bench. Quiet periods at +1 mV and
+  -1 mV give the Gm's ramp, an UP and a DN pulse give b1, int2's steps give a2, and staircases on four more
+  comparators give Vq and k. The release gives the first period (0.48 of a period, as the release comes about
+  1.2 ns after CLK rises) and the X1 start error.
+- ``benches/model/noise.sp`` runs .noise of the converting front end with its bridge cell at enrolment and at the
+  four temperature and supply limits. The bench fails unless the bridge's rppd resistors and the Gm's PSP devices
+  both make noise in the run. The density is fitted as white plus flicker over f.
+- ``benches/model/offset.sp`` holds 64 Gm copies and 160 bridge cells, each with its own mismatch draw (the
+  header's model sections swapped for their mismatch twins). A DC null of each Gm copy at the five conditions gives
+  each column's offset and drift, and the bridge cells give dV over the bridge voltage.
+- ``benches/model/column.sp`` is the column deck cut to wake-up and the +2 mV cell, on transistors with the logic,
+  for the agreement row.
+
+Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+white part becomes one sample a period with the variance of the input averaged over that period, S/(2T), and the
+flicker part a sum of first-order processes one decade apart from 1/(10 years) to 1/(2T), each holding the
+variance of its decade. Processes slower than a conversion are constant within it, and every conversion draws
+them afresh, because enrolment and evaluations can lie years apart. The unstable-bit count follows case S1 of the
+design review: 100 dies a corner, each enrolled at 27 C and 1.2 V at the corner's process and evaluated 100 times
+at each limit, a bit being unstable if any evaluation differs.
+
+We first built the model with the loop constants measured in an open loop at a period's end. Two choices were
+made on the way:
+
+- The trapezoidal rule rings in a StrongARM's regeneration. On the loop deck it flipped staircase decisions up to
+  7 mV from the threshold, while gear gave a clean step. The loop deck runs gear, and a decision band narrower than
+  4 mV is taken at its middle.
+- The copies' operating point took dynamic gmin stepping at 0.35 s an iteration on the extraction when it started
+  from another condition's point. Each condition now starts from one copy's own operating point.
+
+The Gm copies agree with the loop-level record of ``make mismatch``. Through ``signoff sim signoff/bridgekey.toml
+model --corner tt --schematic`` they give an offset sigma of 0.480 mV against the record's 0.481 mV (0.435 to
+0.539), and drifts of 12.3, 14.0, 28.4 and 27.4 uV rms at 0 C/1.08 V, 0 C/1.32 V, 85 C/1.08 V and 85 C/1.32 V
+against 14.8, 15.9, 32.9 and 32.3 uV. Each lies within the record's 90% interval for 30 seeds (0.83 to 1.27 of its
+value), at its low side, since the copies hold only the Gm.
+
+Control logic around the model
+------------------------------
+
+``python3 -m tools.logic_cases`` runs ``bridgekey/model.py`` with the figures of ``tests/cases/model_tt.json`` (a
+copy of the model bench's record at tt) and writes four dies into ``tests/cases/logic/``: every cell at 0 V with no
+noise, a die with every column enabled, one with the column mask a5c3, and a die of chosen cells near +-0.5, +-2,
++-3.8 and +-4.6 mV plus cells whose dV cancels their column's offset, so that the bound, bound-with-run and timeout
+stops all occur. Each file holds every cell's votes, bit and periods and the expected KEY_VALID edge, and the
+generator refuses to write dies without zero votes, reversals or any of those stops. The testbench presents the
+n-th vote so that the logic samples it at the n-th rising edge after the release, checks each key bit as it is
+written against its periods, and fails if KEY_VALID rises while an enabled column has bits not yet written.
+
+- EN falls at nine points in one chain (early wake-up, wake-up with row 0 on, a select with every row off, a
+  select with row 4 on, mid-conversion, a partial stop in row 7, a glitch shorter than a period, DONE and after
+  KEY_VALID). Every output clears within 1 ns, and the rebuild that follows is checked to a full key.
+- The stop on four equal votes alone never occurs on the model, even with X1 starting 30 mV off, because |c2|
+  passes 6 first. Only the hand-written decision patterns reach it.
+- The bench's command for sign-off is ``make -s -C rtl figures``. ``make -C rtl test`` exits non-zero on any failed
+  check, so under the planted logic fault signoff saw no figure at all; ``figures`` prints the counts and fails only
+  when a bench stops before its summary.
+- The planted fault adds the previous c1 to c2 in place of the updated one. The cases from the model catch it with
+  767 failed checks on a patched copy.
+
+Control logic through the stock flow
+------------------------------------
+
+``flow/run.sh`` (``make flow``) takes bridgekey_ctrl through the kit's stock OpenROAD flow at 20 MHz with
+CORNERS = slow fast, and ``tools/flow_figures.py`` times the routed layout in one OpenROAD session a corner with
+a 5% derate. The logic maps to 647 registers and about 5,980 cells after repair, on a 557 um square die at 30%
+utilisation.
+
+- The detailed route took 16 of the first run's 23 minutes with three access points a pin. One access point
+  (``DETAILED_ROUTE_ARGS``) brought it to about 4 minutes, with no violation either way.
+- With the platform's own tracks, pin access took 440 s; with 0.48 um by 0.42 um tracks on Metal1 to Metal5 it
+  took 119 s.
+- The platform reads the clock period for ABC from the first ``-period`` in the SDC, so the create_clock line keeps
+  a literal number.
+- The timing session reads the SPEF before the SDC, so that the port budgets see real clock latencies, and again
+  after it, because OpenSTA mistimes loads set after a SPEF.
+- ``run.sh`` unsets MAKEFLAGS, so that a calling ``make -s`` does not reach the flow's own make.
+- The flow's power report gives 3.48 mW for the whole logic at the fast corner and 2.27 mW at the slow one, with
+  OpenSTA's default activity. That is about 2.1 mA at 1.08 V, against the 1.4 mA that logic_switch was sized for,
+  so the header drops about 60 mV at ss_cold rather than 39 mV. The slow corner's setup slack of 7.9 ns leaves
+  room for it. Registers and the clock tree draw about two thirds of the power, most of it in the 320-bit key
+  register, which is clocked every cycle.

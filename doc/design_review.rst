@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
 by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
 and a review of the first cut, which ran the benches, added F1 to F6. Each row gives the failing case, its severity,
-the fix (or the reason for none), and the test or run that covers it. "Open" means the covering run is not part of
-the project yet. Figures in the table come from ngspice runs of the schematics, except where a row names the
-extracted layout of gm_fc and int1.
+the fix (or the reason for none), and the test or run that covers it. "Open" would mean that the covering run is not
+part of the project yet, and no row is open now. Figures in the table come from ngspice runs of the schematics,
+except where a row names the extracted layout of gm_fc and int1.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +39,9 @@ extracted layout of gm_fc and int1.
    * - R4
      - model_agreement had no transistor figure in its bench.
      - Serious
-     - The model bench will also run the column deck cut to wake plus the 2 mV row at its own corner.
-     - Open: the model bench is not built yet.
+     - The model bench also runs the column deck cut to wake plus the 2 mV row at its own corner
+       (``benches/model/column.sp``), and compares its cycles with the model's.
+     - ``model`` bench, model_agreement at every corner; the planted fault readout_dn_x1_pair must fail it.
    * - R5
      - int1_pm was judged on the schematic.
      - Serious
@@ -80,7 +81,8 @@ extracted layout of gm_fc and int1.
      - The noise estimate was below the input pair's own floor.
      - Minor
      - Restated at 10 to 17 nV/rtHz; the model takes its noise from .noise.
-     - Open: the model bench is not built yet.
+     - ``model`` bench: .noise of the converting front end at enrolment and at the four limits, with a check that the
+       rppd and PSP devices both make noise; white and flicker parts in the design notes.
    * - R12
      - Bridge sigma is 2.7 mV, and a 2 uA DAC would give u_fs = 8 mV.
      - Minor
@@ -99,9 +101,10 @@ extracted layout of gm_fc and int1.
    * - S1
      - The unstable-bit count has no enrolled reference, so a bit whose offset drifts with temperature passes.
      - Serious
-     - The model will enrol each die at 27 C and 1.2 V and count a bit unstable if any evaluation at the temperature
-       and supply limits differs, with offset drift from the mismatch samples.
-     - Open: the model bench is not built yet; listed in signoff/pending.
+     - The model enrols each die at 27 C and 1.2 V and counts a bit unstable if any of 100 evaluations at each
+       temperature and supply limit differs, with each column's offset and drift from Gm copies with their own
+       mismatch.
+     - ``model`` bench, unstable_bits at every corner.
    * - S2
      - A zero-input offset over 64 periods hides the reset error that decides short conversions.
      - Serious
@@ -119,7 +122,8 @@ extracted layout of gm_fc and int1.
      - Minor
      - The note is corrected. A .noise run of one sg13_lv_nmos stage through ``signoff sim`` lists its channel
        thermal and flicker noise and the rppd's noise. With KLU selected the same deck refuses .noise.
-     - Scratch .noise deck (design notes); the model bench will run .noise at every corner (open).
+     - Scratch .noise deck (design notes); the ``model`` bench runs .noise at every corner and fails unless the
+       bridge's rppd and the Gm's PSP devices both make noise.
    * - F2
      - function_typical has no row parameter to split column_word, so its one run must stay within 30 minutes with the
        extraction.

@@ -477,30 +477,31 @@ def gm_fc(layout):
         d.vline(3, "vdd", side * 18.3, 44.4, 76.9)
 
     # P-CASCODES AND LOADS
-    Mos(d, "pmos", 1.4, 2.8, ["cg", "cg"], ["lp", "vdd", "ln"], -1.93, 45.7, {"cg": (1, 0)}, {"lp": 0.4, "ln": 0.4},
+    Mos(d, "pmos", 2.8, 1.4, ["cg", "cg"], ["lp", "vdd", "ln"], -3.33, 45.7, {"cg": (1, 0)}, {"lp": 0.4, "ln": 0.4},
         drops={"vdd": 44.4})
     for mirror in (False, True):
-        Mos(d, "pmos", 1, 4, ["bp"], ["sump", "lp"], -5.0, 45.7, {"bp": (1, 0)}, {"lp": 0.4, "sump": 3.0},
-            {"lp": -1.78, "sump": -6.47}, mirror=mirror)
-    d.hline(2, "bp", 50.1, -4.16, 7.3)
+        Mos(d, "pmos", 1, 4, ["bp"], ["sump", "lp"], -6.4, 45.7, {"bp": (1, 0)}, {"lp": 0.4, "sump": 3.0},
+            {"lp": -3.18, "sump": -6.47}, mirror=mirror)
+    d.hline(2, "bp", 50.1, -5.56, 7.3)
     d.vline(3, "bp", 7.3, 22.3, 70.1)
-    d.vline(3, "cg", 0.6, 38.0, 48.9)
+    d.vline(3, "cg", 0.6, 38.0, 47.5)
 
     # COMMON-MODE DIODES AND PULL-UPS
-    Mos(d, "pmos", 1.4, 1.4, ["cs", "cg"], ["cs", "vdd", "cg"], 9.0, 45.7, {"cs": (1, 0), "cg": (1, 1)},
-        {"cs": 0.3, "cg": 0.3}, drops={"vdd": 44.4})
-    d.hline(2, "cs", 47.5, 4.0, 10.04)
-    d.hline(2, "cg", 48.1, 0.6, 12.71)
-    d.vline(2, "cs", 9.15, 46.0, 47.5)
-    d.vline(2, "cg", 12.71, 46.0, 48.1)
-    d.vline(3, "cs", 4.0, 39.8, 47.5)
-    Mos(d, "pmos", 0.13, 0.5, ["en"], ["cg", "vdd"], 13.7, 45.7, {"en": (1, 0)}, {"cg": 0.3}, {"cg": 12.71},
+    # The diodes are placed 0.1 um higher than the loads to put their cg contact row on the loads' row.
+    Mos(d, "pmos", 2.8, 0.7, ["cs", "cg"], ["cs", "vdd", "cg"], 8.0, 45.8, {"cs": (1, 0), "cg": (1, 1)},
+        {"cs": 0.2, "cg": 0.2}, drops={"vdd": 44.4})
+    d.hline(2, "cs", 46.9, 4.0, 9.74)
+    d.hline(2, "cg", 47.5, 0.6, 14.51)
+    d.vline(2, "cs", 8.15, 46.0, 46.9)
+    d.vline(2, "cg", 14.51, 46.0, 47.5)
+    d.vline(3, "cs", 4.0, 39.8, 46.9)
+    Mos(d, "pmos", 0.13, 0.5, ["en"], ["cg", "vdd"], 15.5, 45.7, {"en": (1, 0)}, {"cg": 0.3}, {"cg": 14.51},
         {"vdd": 44.4})
     Mos(d, "pmos", 0.13, 0.5, ["en"], ["vdd", "igm"], -15.52, 45.7, {"en": (1, 0)}, {"igm": 0.3}, {"en": -17.0},
         {"vdd": 44.4})
     d.vline(3, "en", -17.0, 4.2, 46.6)
-    d.hline(4, "en", 46.6, -17.0, 14.105)
-    d.vline(3, "en", 14.105, 46.5, 46.7)
+    d.hline(4, "en", 46.6, -17.0, 15.905)
+    d.vline(3, "en", 15.905, 46.5, 46.7)
     d.vline(3, "igm", -14.86, 46.0, 63.6)
 
     # INPUT PAIR

@@ -2,13 +2,14 @@ ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BUILD    := $(ROOT)/build/rtl
 RTL      := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 TESTS    := $(ROOT)/tests/rtl
+CASES    := $(ROOT)/tests/cases/logic
 BENCHES  := bridgekey_ctrl_tb bridgekey_reset_tb
 
 IVERILOG := iverilog -g2012 -Wall
 VVP      := vvp -n
 YOSYS    := yosys
 
-.PHONY: all cosim test synth clean
+.PHONY: all cosim test figures synth clean
 
 all: cosim
 
@@ -28,8 +29,16 @@ $(BUILD)/%.vvp: $(TESTS)/%.sv $(RTL) | $(BUILD)
 # Every bench runs on each call and must close with "N passed, 0 failed".
 test: $(BENCHES:%=$(BUILD)/%.vvp)
 	@cd $(BUILD) && for bench in $(BENCHES); do \
-	  $(VVP) $$bench.vvp | tee $$bench.log; \
+	  $(VVP) $$bench.vvp +cases=$(CASES) | tee $$bench.log; \
 	  grep -Eq '^[0-9]+ passed, 0 failed$$' $$bench.log || exit 1; \
+	done
+
+# The same runs for signoff, which reads the failures from the printed figures. Only a bench that
+# stops before its summary line fails this target, since a non-zero exit would void the figures.
+figures: $(BENCHES:%=$(BUILD)/%.vvp)
+	@cd $(BUILD) && for bench in $(BENCHES); do \
+	  $(VVP) $$bench.vvp +cases=$(CASES) | tee $$bench.log; \
+	  grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $$bench.log || exit 1; \
 	done
 
 # SYNTHESIS CHECK

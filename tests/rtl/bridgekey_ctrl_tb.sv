@@ -1,4 +1,4 @@
-// Self-checking testbench of the control logic around behavioural models of the column loops.
+// Self-checking testbench of the control logic, driven by the decision sequences of modelled dies.
 
 `timescale 1ns / 1ps
 
@@ -12,15 +12,25 @@ module bridgekey_ctrl_tb;
   localparam int  S      = 4;
   localparam real PERIOD = 50.0;
 
-  // LOOP CONSTANTS
-  localparam real B1 = 0.1;      // x1 step of one full DAC pulse
-  localparam real A2 = 0.5;
-  localparam real VQ = 0.025;
-  localparam real UFS_MV = 4.0;  // full-scale bridge voltage
-
-  localparam int MODE_LOOP    = 0;
+  localparam int MODE_CASES   = 0;
   localparam int MODE_PATTERN = 1;
   localparam int BOTH         = 2;  // up and dn high together
+
+  // CASE FILES
+  // Written by tools/logic_cases.py from the readout model, one file a die in the folder given by +cases.
+  localparam int DIES     = 4;
+  localparam int TIMEOUTS = 0;
+  localparam int ALL      = 1;
+  localparam int MASKED   = 2;
+  localparam int EDGES    = 3;
+
+  string           die_name [DIES] = '{"timeouts", "all", "masked", "edges"};
+  logic [15:0]     die_enable  [DIES];
+  int              die_rebuild [DIES];
+  bit              cell_bit     [DIES*COLS*ROWS];
+  int              cell_periods [DIES*COLS*ROWS];
+  logic [NMAX-1:0] cell_up      [DIES*COLS*ROWS];
+  logic [NMAX-1:0] cell_dn      [DIES*COLS*ROWS];
 
   logic         clk = 1'b0;
   logic         rst_n = 1'b0;
@@ -47,10 +57,10 @@ module bridgekey_ctrl_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // STIMULUS SETTINGS
-  int  mode    = MODE_LOOP;
+  int  mode    = MODE_CASES;
+  int  die     = TIMEOUTS;
   bit  stale   = 1'b0;   // comparators hold up while their loop is in reset
   bit  garbage = 1'b0;   // disabled columns see random decisions
-  real u_cell [COLS][ROWS];
 
   // RESULTS
   int passed = 0;
@@ -61,14 +71,17 @@ module bridgekey_ctrl_tb;
   int row_on_edge;
   int row_off_edge;
   int valid_edge;
+  int written_count;
   int n_count [COLS];
   int cycles  [COLS][ROWS];
+  bit written [COLS][ROWS];
   bit released [COLS];
-  logic [19:0] row_prev;
-  logic [15:0] int_rst_prev;
-  logic        key_valid_prev;
-  realtime     release_time;
-  realtime     valid_time;
+  logic [19:0]  row_prev;
+  logic [15:0]  int_rst_prev;
+  logic [319:0] key_prev;
+  logic         key_valid_prev;
+  realtime      release_time;
+  realtime      valid_time;
 
   task automatic check(input bit ok, input string what);
     if (ok)
@@ -85,35 +98,92 @@ module bridgekey_ctrl_tb;
       $display("  at %0t edge %0d: %s", $time, edge_count, what);
   endtask
 
-  // REFERENCE DECISION
-  // The same loop run in isolation, with the stop rules written out once more.
-  task automatic reference(input real u, output bit decision, output int periods);
-    real x1, x2, y;
-    int  v, v_prev, c1, c2, run, last;
-    x1 = 0.0; x2 = 0.0; v_prev = 0; c1 = 0; c2 = 0; run = 0; last = 0;
-    for (int n = 1; n <= NMAX; n++) begin
-      x1 = x1 + B1 * (u - v_prev);
-      y  = x2 + x1;
-      v  = (y > VQ) ? 1 : ((y < -VQ) ? -1 : 0);
-      x2 = x2 + A2 * x1;
-      c1 = c1 + v;
-      c2 = c2 + c1;
-      run  = (v != 0 && v == last) ? run + 1 : ((v != 0) ? 1 : 0);
-      last = v;
-      if (c2 > T || c2 < -T) begin
-        decision = c2 > 0;
-        periods  = n;
-        return;
-      end
-      if (run >= S) begin
-        decision = v > 0;
-        periods  = n;
-        return;
-      end
-      v_prev = v;
+  function automatic int slot(input int d, input int c, input int r);
+    return (d * COLS + c) * ROWS + r;
+  endfunction
+
+  // READING THE CASES
+  // A file that is missing, garbled or cut short fails the bench, since its die would go unchecked.
+  task automatic load_die(input string folder, input int d, output bit ok);
+    string path, line, word, votes, problem;
+    int fd, code, column, row_number, value, periods, count;
+    logic [15:0] enable;
+    bit seen [COLS][ROWS];
+
+    ok = 1'b0;
+    count = 0;
+    problem = "";
+    for (int c = 0; c < COLS; c++)
+      for (int r = 0; r < ROWS; r++)
+        seen[c][r] = 1'b0;
+    path = {folder, "/", die_name[d], ".txt"};
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      check(1'b0, $sformatf("cannot open %s", path));
+      return;
     end
-    decision = (c2 > 0) || (c2 == 0 && c1 > 0);
-    periods  = NMAX;
+
+    code = $fgets(line, fd);
+    if (code == 0 || line.len() < 12 || line.substr(0, 11) != "// Generated")
+      problem = "the first line does not say that the file is generated";
+
+    if (problem == "") begin
+      code = $fscanf(fd, "%s %h", word, enable);
+      if (code != 2 || word != "enable" || $isunknown(enable))
+        problem = "no enable line";
+    end
+    if (problem == "") begin
+      code = $fscanf(fd, "%s %d", word, value);
+      if (code != 2 || word != "rebuild" || value <= WAKE)
+        problem = "no rebuild line";
+    end
+    die_enable[d] = enable;
+    die_rebuild[d] = value;
+
+    while (problem == "") begin
+      code = $fscanf(fd, "%s", word);
+      if (code != 1) begin
+        problem = "no end line";
+        break;
+      end
+      if (word == "end")
+        break;
+      code = $fscanf(fd, "%d %d %d %d %s", column, row_number, value, periods, votes);
+      if (word != "cell" || code != 5) begin
+        problem = $sformatf("unreadable line after %0d cells", count);
+        break;
+      end
+      if (column < 0 || column >= COLS || row_number < 0 || row_number >= ROWS || !enable[column] ||
+          seen[column][row_number] || value < 0 || value > 1 || periods < 1 || periods > NMAX ||
+          votes.len() != periods) begin
+        problem = $sformatf("cell %0d %0d out of range, repeated or inconsistent", column, row_number);
+        break;
+      end
+      seen[column][row_number] = 1'b1;
+      count++;
+      cell_bit[slot(d, column, row_number)] = value;
+      cell_periods[slot(d, column, row_number)] = periods;
+      cell_up[slot(d, column, row_number)] = '0;
+      cell_dn[slot(d, column, row_number)] = '0;
+      for (int n = 0; n < periods; n++)
+        case (votes[n])
+          "+": cell_up[slot(d, column, row_number)][n] = 1'b1;
+          "-": cell_dn[slot(d, column, row_number)][n] = 1'b1;
+          "0": ;
+          default: problem = $sformatf("cell %0d %0d has vote '%s'", column, row_number, votes.substr(n, n));
+        endcase
+    end
+
+    if (problem == "" && $fscanf(fd, "%s", word) == 1)
+      problem = "text after the end line";
+    for (int c = 0; c < COLS; c++)
+      for (int r = 0; r < ROWS; r++)
+        if (problem == "" && enable[c] && !seen[c][r])
+          problem = $sformatf("no cell %0d %0d", c, r);
+    $fclose(fd);
+
+    ok = problem == "";
+    check(ok, $sformatf("%s: %s", path, problem));
   endtask
 
   // DECISION PATTERNS
@@ -150,6 +220,15 @@ module bridgekey_ctrl_tb;
     endcase
   endfunction
 
+  // EXPECTED RESULT OF ONE CELL
+  function automatic bit expected_bit(input int c, input int r);
+    return (mode == MODE_PATTERN) ? pattern_decision(r % 11) : cell_bit[slot(die, c, r)];
+  endfunction
+
+  function automatic int expected_periods(input int c, input int r);
+    return (mode == MODE_PATTERN) ? pattern_periods(r % 11) : cell_periods[slot(die, c, r)];
+  endfunction
+
   function automatic int active_row();
     for (int r = 0; r < ROWS; r++)
       if (row[r])
@@ -157,36 +236,27 @@ module bridgekey_ctrl_tb;
     return expected_row < ROWS ? expected_row : ROWS - 1;
   endfunction
 
-  // COLUMN MODELS
-  // Each loop is updated at the falling clock edge, where the comparators decide,
-  // so the logic samples the decision of period n at the n-th rising edge after release.
-  real x1 [COLS];
-  real x2 [COLS];
-  int  v_prev [COLS];
-  int  sample [COLS];
+  // COLUMN DECISIONS
+  // Comparators decide at the falling clock edge, so the logic samples the decision of
+  // period n at the n-th rising edge after release.
+  int sample [COLS];
 
   always @(negedge clk) begin
-    int  r, v;
-    real y;
+    int r, v, k;
     r = active_row();
     for (int c = 0; c < COLS; c++) begin
       if (int_rst[c] !== 1'b0) begin
-        x1[c] = 0.0;
-        x2[c] = 0.0;
-        v_prev[c] = 0;
         sample[c] = 0;
         v = stale ? 1 : 0;
       end else begin
         sample[c]++;
+        k = slot(die, c, r);
         if (mode == MODE_PATTERN)
           v = pattern_v(r % 11, sample[c]);
-        else begin
-          x1[c] = x1[c] + B1 * (u_cell[c][r] - v_prev[c]);
-          y = x2[c] + x1[c];
-          v = (y > VQ) ? 1 : ((y < -VQ) ? -1 : 0);
-          x2[c] = x2[c] + A2 * x1[c];
-          v_prev[c] = v;
-        end
+        else if (sample[c] > NMAX)
+          v = 0;
+        else
+          v = cell_up[k][sample[c] - 1] ? 1 : (cell_dn[k][sample[c] - 1] ? -1 : 0);
       end
       if (garbage && !col_en[c])
         {up[c], dn[c]} = 2'($urandom);
@@ -199,7 +269,10 @@ module bridgekey_ctrl_tb;
 
   // SEQUENCE MONITOR
   task automatic monitor_edge();
+    logic [319:0] changed;
+    int unwritten;
     edge_count++;
+    changed = key ^ key_prev;
 
     for (int c = 0; c < COLS; c++) begin
       if (int_rst_prev[c] && !int_rst[c]) begin
@@ -212,14 +285,24 @@ module bridgekey_ctrl_tb;
           violation($sformatf("first release at edge %0d", edge_count));
       end else if (!int_rst_prev[c]) begin
         n_count[c]++;
-        if (int_rst[c] && expected_row < ROWS)
+        if (int_rst[c] && expected_row < ROWS) begin
           cycles[c][expected_row] = n_count[c];
+          written[c][expected_row] = 1'b1;
+          written_count++;
+          changed[ROWS*c + expected_row] = 1'b0;
+          if (key[ROWS*c + expected_row] !== expected_bit(c, expected_row))
+            violation($sformatf("column %0d row %0d wrote %b", c, expected_row, key[ROWS*c + expected_row]));
+          if (n_count[c] != expected_periods(c, expected_row))
+            violation($sformatf("column %0d row %0d stopped after %0d periods", c, expected_row, n_count[c]));
+        end
       end
       if (!int_rst[c] && row !== ROWS'(1) << expected_row)
         violation($sformatf("column %0d converts while row is %h", c, row));
       if (!col_en[c] && !int_rst[c])
         violation($sformatf("disabled column %0d left reset", c));
     end
+    if (changed !== '0)
+      violation("key changed without a stop");
 
     if (!$onehot0(row))
       violation($sformatf("row select %h is not one-hot", row));
@@ -242,6 +325,13 @@ module bridgekey_ctrl_tb;
     if (key_valid && !key_valid_prev) begin
       valid_edge = edge_count;
       valid_time = $realtime - 1.0;
+      unwritten = 0;
+      for (int c = 0; c < COLS; c++)
+        for (int r = 0; r < ROWS; r++)
+          if (col_en[c] && !written[c][r])
+            unwritten++;
+      if (unwritten != 0)
+        violation($sformatf("key_valid with %0d key bits not yet written", unwritten));
       if (row != 0 || int_rst != '1)
         violation("key_valid with a row selected or a loop running");
       if (expected_row != ROWS)
@@ -254,6 +344,7 @@ module bridgekey_ctrl_tb;
 
     row_prev = row;
     int_rst_prev = int_rst;
+    key_prev = key;
     key_valid_prev = key_valid;
   endtask
 
@@ -272,44 +363,56 @@ module bridgekey_ctrl_tb;
     row_on_edge = 0;
     row_off_edge = 0;
     valid_edge = 0;
+    written_count = 0;
     row_prev = '0;
     int_rst_prev = '1;
+    key_prev = '0;
     key_valid_prev = 1'b0;
     for (int c = 0; c < COLS; c++) begin
       released[c] = 1'b0;
-      for (int r = 0; r < ROWS; r++)
+      for (int r = 0; r < ROWS; r++) begin
         cycles[c][r] = -1;
+        written[c][r] = 1'b0;
+      end
     end
   endtask
 
-  task automatic rebuild(input logic [15:0] enable);
-    rst_n = 1'b0;
-    col_en = enable;
-    repeat (3) @(posedge clk);
+  // Call with rst_n low; the release falls between clock edges.
+  task automatic launch(input int d);
+    die = d;
+    col_en = (mode == MODE_PATTERN) ? 16'h0001 : die_enable[d];
+    stale = mode == MODE_CASES && d == MASKED;
+    garbage = stale;
     arm_monitor();
-    #13;                             // release away from the clock edge
-    rst_n = 1'b1;
+    #13 rst_n = 1'b1;
     release_time = $realtime;
+  endtask
+
+  task automatic rebuild(input int d);
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    launch(d);
+    finish_rebuild();
+  endtask
+
+  task automatic finish_rebuild();
     while (!key_valid && edge_count < 3000)
       @(posedge clk);
     repeat (4) @(posedge clk);
   endtask
 
   // CHECK ONE KEY
-  task automatic check_key(input string name, input bit windows);
+  task automatic check_key(input string name);
     bit expected;
     int periods, bits_ok, cycles_ok;
-    int half_min, half_max, two_min, two_max;
-    real u;
     bits_ok = 0;
     cycles_ok = 0;
-    half_min = NMAX + 1;
-    half_max = 0;
-    two_min = NMAX + 1;
-    two_max = 0;
 
     check(key_valid === 1'b1, $sformatf("%s: key_valid never rose", name));
     check(violations == 0, $sformatf("%s: %0d sequence violations", name, violations));
+    if (mode == MODE_CASES)
+      check(valid_edge == die_rebuild[die], $sformatf("%s: key_valid at edge %0d, the model gives %0d", name,
+                                                      valid_edge, die_rebuild[die]));
 
     for (int c = 0; c < COLS; c++) begin
       if (!col_en[c]) begin
@@ -319,23 +422,8 @@ module bridgekey_ctrl_tb;
         continue;
       end
       for (int r = 0; r < ROWS; r++) begin
-        if (mode == MODE_PATTERN) begin
-          expected = pattern_decision(r % 11);
-          periods  = pattern_periods(r % 11);
-        end else begin
-          u = u_cell[c][r];
-          reference(u, expected, periods);
-          if (u != 0.0)
-            check(expected == (u > 0.0), $sformatf("%s: reference gives the wrong sign at u = %0.3f", name, u));
-          if (u == 0.125 || u == -0.125) begin
-            half_min = (cycles[c][r] < half_min) ? cycles[c][r] : half_min;
-            half_max = (cycles[c][r] > half_max) ? cycles[c][r] : half_max;
-          end
-          if (u == 0.5 || u == -0.5) begin
-            two_min = (cycles[c][r] < two_min) ? cycles[c][r] : two_min;
-            two_max = (cycles[c][r] > two_max) ? cycles[c][r] : two_max;
-          end
-        end
+        expected = expected_bit(c, r);
+        periods  = expected_periods(c, r);
         if (key[ROWS*c + r] === expected)
           bits_ok++;
         check(key[ROWS*c + r] === expected, $sformatf("%s: column %0d row %0d bit %b, expected %b",
@@ -347,14 +435,8 @@ module bridgekey_ctrl_tb;
       end
     end
 
-    $display("%s: %0d bits and %0d decision times as expected over %0d columns", name, bits_ok,
-             cycles_ok, $countones(col_en));
-    if (windows) begin
-      $display("%s: 0.5 mV cells decide in %0d to %0d periods, 2 mV cells in %0d to %0d", name,
-               half_min, half_max, two_min, two_max);
-      check(half_min >= 9 && half_max <= 10, $sformatf("%s: 0.5 mV cells outside 9 to 10 periods", name));
-      check(two_min >= 4 && two_max <= 5, $sformatf("%s: 2 mV cells outside 4 to 5 periods", name));
-    end
+    $display("%s: %0d bits and %0d decision times as expected over %0d columns, key_valid at edge %0d", name,
+             bits_ok, cycles_ok, $countones(col_en), valid_edge);
   endtask
 
   // ASYNCHRONOUS RESET CHECK
@@ -366,35 +448,107 @@ module bridgekey_ctrl_tb;
     check(key_valid === 1'b0, $sformatf("%s: key_valid high with rst_n low", name));
   endtask
 
-  // CELL SETS
-  real cell_values [10] = '{0.125, -0.125, 0.5, -0.5, 0.85, 0.95, 1.05, -0.85, -0.95, -1.05};
+  // RESETS DURING A REBUILD
+  // EN falls at each of these points, and the rebuild that follows runs until the next one.
+  localparam int CUTS   = 9;
+  localparam int GLITCH = 6;
+  string cut_name [CUTS] = '{"early in wake-up", "in wake-up with row 0 on", "in select with every row off",
+                             "in select with row 4 on", "in the conversion of row 5", "at a stop in row 7",
+                             "as a glitch in row 9", "in done", "after key_valid"};
 
-  task automatic fill_cells(input int column_step, input int row_step, input int offset);
-    for (int c = 0; c < COLS; c++)
-      for (int r = 0; r < ROWS; r++)
-        u_cell[c][r] = cell_values[(column_step * c + row_step * r + offset) % 10];
+  task automatic wait_for_cut(input int point);
+    case (point)
+      0: wait (edge_count == 5);
+      1: wait (row[0] === 1'b1);
+      2: begin
+        wait (row[3] === 1'b1);
+        wait (row === '0);
+      end
+      3: wait (row[4] === 1'b1);
+      4: begin
+        wait (row[5] === 1'b1 && int_rst !== '1);
+        repeat (3) @(posedge clk);
+      end
+      5: begin
+        wait (row[7] === 1'b1 && int_rst !== '1);
+        do begin
+          @(posedge clk);
+          #2;
+        end while ((int_rst & col_en) === '0);
+        check(row[7] === 1'b1 && (~int_rst & col_en) !== '0, "row 7: every column stopped at once");
+      end
+      GLITCH: begin
+        wait (row[9] === 1'b1 && int_rst !== '1);
+        @(posedge clk);
+      end
+      7: begin
+        wait (row[19] === 1'b1);
+        wait (row === '0);
+        #2 check(key_valid === 1'b0, "done: key_valid rose with the last row");
+      end
+      default: begin
+        wait (key_valid === 1'b1);
+        repeat (5) @(posedge clk);
+      end
+    endcase
   endtask
 
-  task automatic fill_zero();
-    for (int c = 0; c < COLS; c++)
-      for (int r = 0; r < ROWS; r++)
-        u_cell[c][r] = 0.0;
+  task automatic cut(input int point, input int next);
+    string name;
+    name = $sformatf("reset %s", cut_name[point]);
+    wait_for_cut(point);
+    #7;
+    check(violations == 0, $sformatf("%s: %0d violations before the reset", name, violations));
+    $display("%s: %0d bits written as expected before the reset", name, written_count);
+    rst_n = 1'b0;
+    check_cleared(name);
+    if (point == GLITCH) begin
+      #3 launch(next);
+    end else begin
+      repeat (3) @(posedge clk);
+      check(row === '0 && int_rst === '1 && key === '0 && key_valid === 1'b0,
+            $sformatf("%s: outputs moved while rst_n low", name));
+      launch(next);
+    end
   endtask
+
+  // A rebuild that never reaches its next step would otherwise hang the run.
+  initial begin
+    #(PERIOD * 40000);
+    check(1'b0, "the run did not finish in 40000 periods");
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
 
   // TESTS
   initial begin
+    string folder;
     real rebuild_us;
     logic [319:0] key_held;
+    bit ok, loaded;
 
-    $display("cells in units of full scale (%0.1f mV): 0.125 is 0.5 mV, 0.5 is 2 mV", UFS_MV);
+    loaded = 1'b1;
+    if (!$value$plusargs("cases=%s", folder)) begin
+      check(1'b0, "no +cases folder given");
+      loaded = 1'b0;
+    end else
+      for (int d = 0; d < DIES; d++) begin
+        load_die(folder, d, ok);
+        loaded &= ok;
+      end
+    if (!loaded) begin
+      $display("failures = %0d", failed);
+      $display("%0d passed, %0d failed", passed, failed);
+      $finish;
+    end
 
     // longest rebuild, every conversion times out
-    mode = MODE_LOOP;
-    fill_zero();
-    rebuild(16'hffff);
-    check_key("timeouts", 1'b0);
+    mode = MODE_CASES;
+    rebuild(TIMEOUTS);
+    check_key("timeouts");
     rebuild_us = (valid_time - release_time) / 1000.0;
-    $display("timeouts: key_valid at edge %0d, %0.2f us after rst_n rose", valid_edge, rebuild_us);
+    $display("timeouts: key_valid %0.2f us after rst_n rose", rebuild_us);
     check(valid_edge == WAKE + ROWS * NMAX + (ROWS - 1) * 3 + 1,
           $sformatf("timeouts: key_valid at edge %0d", valid_edge));
     check(rebuild_us <= 150.0, "timeouts: rebuild longer than 150 us");
@@ -405,42 +559,28 @@ module bridgekey_ctrl_tb;
     #7 rst_n = 1'b0;
     check_cleared("reset after key_valid");
 
-    // every column, loop model
-    fill_cells(3, 1, 0);
-    rebuild(16'hffff);
-    check_key("all columns", 1'b1);
-
-    // column mask, stale latches, random decisions on disabled columns
-    stale = 1'b1;
-    garbage = 1'b1;
-    fill_cells(7, 3, 1);
-    rebuild(16'ha5c3);
-    check_key("masked columns", 1'b1);
-    stale = 1'b0;
-    garbage = 1'b0;
+    // modelled dies
+    rebuild(ALL);
+    check_key("all columns");
+    rebuild(MASKED);
+    check_key("masked columns");
+    rebuild(EDGES);
+    check_key("edge cells");
 
     // decision rules on explicit sequences
     mode = MODE_PATTERN;
-    rebuild(16'h0001);
-    check_key("patterns", 1'b0);
-    mode = MODE_LOOP;
+    rebuild(TIMEOUTS);
+    check_key("patterns");
+    mode = MODE_CASES;
 
-    // reset in the middle of a conversion, then a clean restart
-    fill_cells(3, 1, 0);
+    // reset at every phase of a rebuild, then a clean restart
     rst_n = 1'b0;
     repeat (3) @(posedge clk);
-    arm_monitor();
-    #13 rst_n = 1'b1;
-    wait (row[5] === 1'b1 && int_rst[0] === 1'b0);
-    @(posedge clk);
-    repeat (2) @(posedge clk);
-    #17 rst_n = 1'b0;
-    check_cleared("reset during row 5");
-    repeat (3) @(posedge clk);
-    check(row === '0 && int_rst === '1 && key === '0 && key_valid === 1'b0,
-          "reset during row 5: outputs moved while rst_n low");
-    rebuild(16'hffff);
-    check_key("restart", 1'b1);
+    launch(ALL);
+    for (int point = 0; point < CUTS; point++)
+      cut(point, (point % 3 == 0) ? EDGES : ((point % 3 == 1) ? MASKED : ALL));
+    finish_rebuild();
+    check_key("restart");
 
     $display("rebuild_us = %0.2f", rebuild_us);
     $display("failures = %0d", failed);

@@ -1,0 +1,200 @@
+import numpy as np
+import pytest
+
+from bridgekey.blocks import fit_noise, loop_figures, noise_sources, offset_nulls, read_raw, staircase_threshold
+from bridgekey.trace import TraceError
+
+PERIOD = 50e-9
+
+
+# NOISE
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.9e}")
+        lines += [f"\t{vectors[name][point]:.9e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spectrum(white=(17e-9) ** 2, flicker=2.3e-11, gain=300.0, with_bridge=True):
+    frequency = np.logspace(0, 8, 81)
+    density = np.sqrt(white + flicker / frequency)
+    vectors = {"frequency": frequency, "inoise_spectrum": density, "onoise_spectrum": density * gain}
+    part = density * gain / 3
+    vectors["onoise_n.xgm.xmi1.nsg13_lv_pmos"] = part
+    vectors["onoise_n.xgm.xmi1.nsg13_lv_pmos_flicker"] = part * np.sqrt(flicker / frequency / density ** 2)
+    if with_bridge:
+        vectors["onoise_n.xcell.xr1.nr1"] = part / 2
+        vectors["onoise_n.xcell.xr1.nr1_body 1/f noise"] = part / 4
+    return vectors
+
+
+def test_noise_fit_known_answer(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum())
+    raw = read_raw(tmp_path / "noise.raw")
+    noise = fit_noise(raw["frequency"], raw["inoise_spectrum"])
+    assert noise.white == pytest.approx((17e-9) ** 2, rel=0.01)
+    assert noise.flicker == pytest.approx(2.3e-11, rel=0.01)
+    assert noise.per_period() == pytest.approx(17e-9 * np.sqrt(1e7), rel=0.01)
+
+
+def test_noise_sources_are_input_referred(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum(gain=300.0))
+    sources = noise_sources(read_raw(tmp_path / "noise.raw"))
+    density = np.sqrt((17e-9) ** 2 + 2.3e-11 / np.logspace(0, 8, 81))
+    assert sources["gm"] == pytest.approx(density / 3, rel=1e-6)
+    assert sources["bridge"] == pytest.approx(density / 6, rel=1e-6)
+
+
+def test_a_run_without_resistor_noise_fails(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum(with_bridge=False))
+    with pytest.raises(TraceError, match="xcell"):
+        noise_sources(read_raw(tmp_path / "noise.raw"))
+
+
+def test_garbled_or_missing_noise_output_fails(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum())
+    text = (tmp_path / "noise.raw").read_text()
+    (tmp_path / "cut.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(TraceError):
+        read_raw(tmp_path / "cut.raw")
+    (tmp_path / "words.raw").write_text(text.replace("Values:", "Values:\n 0\tnan?"))
+    with pytest.raises(TraceError):
+        read_raw(tmp_path / "words.raw")
+    with pytest.raises(OSError):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_a_spectrum_that_is_not_white_plus_flicker_fails():
+    frequency = np.logspace(0, 8, 81)
+    with pytest.raises(TraceError):
+        fit_noise(frequency, np.full(frequency.size, np.nan))
+
+
+# OFFSETS
+def test_offset_nulls_known_answer_in_both_orders():
+    table = [[0.0, 1e-9, -2e-9], [1e-3, 1e-9 + 1e-7, -2e-9 + 1e-7]]
+    nulls, gm = offset_nulls(table)
+    assert nulls == pytest.approx([-1e-5, 2e-5])
+    assert gm == pytest.approx([1e-4, 1e-4])
+    nulls, _ = offset_nulls([[0.0, -2e-9, 1e-9], [1e-3, -2e-9 + 1e-7, 1e-9 + 1e-7]])
+    assert nulls == pytest.approx([2e-5, -1e-5])
+
+
+def test_offset_nulls_keep_their_sign_for_a_negative_transconductance():
+    nulls, _ = offset_nulls([[0.0, 1e-9], [1e-3, 1e-9 - 1e-7]])
+    assert nulls == pytest.approx([1e-5])
+
+
+def test_garbled_offset_sweep_fails():
+    with pytest.raises(TraceError):
+        offset_nulls([[0.0, 1e-9]])
+    with pytest.raises(TraceError):
+        offset_nulls([[0.0, 1e-9], [2e-3, 2e-9]])
+    with pytest.raises(TraceError):
+        offset_nulls([[0.0, 1e-9, 1e-9], [1e-3, 2e-9, 0.0]])
+
+
+# LOOP CONSTANTS
+def opened_loop(b1=0.11, ufs=4.4e-3, a2=0.45, vq=24.4e-3, k=0.9, first_delay=1.2e-9, offset=30e-6, vdd=1.2):
+    """The loop deck's waveform built from known figures: +1 mV, UP pulse in period 4, -1 mV from the middle of
+    period 5, DN pulse in period 7, and the two comparator staircases."""
+    step = 0.1e-9
+    time = np.arange(0, 14 * PERIOD, step)
+    phase = (time % PERIOD) / PERIOD
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    release = 4 * PERIOD + first_delay
+    rstb = np.where(time >= release, vdd, 0.0)
+    flip = 8 * PERIOD + 25e-9
+    dv = np.where(time < flip, 1e-3, -1e-3)
+    period = np.floor(time / PERIOD).astype(int)
+    up = np.where(period == 7, vdd, 0.0)
+    dn = np.where(period == 10, vdd, 0.0)
+    slope = b1 * (dv + offset) / ufs / PERIOD
+    pulse = np.where(phase < 0.5, b1 / (0.5 * PERIOD), 0.0) * (up - dn) / vdd
+    x1 = np.cumsum(np.where(time >= release, slope - pulse, 0.0)) * step
+    x2 = np.zeros_like(time)
+    level = 0.0
+    for fall in np.arange(4 * PERIOD + 25e-9, 14 * PERIOD, PERIOD):
+        level += a2 * np.interp(fall, time, x1)
+        x2[time >= fall + 5e-9] = level
+    wave = {"time": time, "clk": clk, "rstb": rstb, "up": up, "dn": dn, "x1": x1, "x2": x2, "dv": dv}
+    for tag, base in (("a", 14e-3), ("b", 27e-3)):
+        wave["stair" + tag] = base + 1e-3 * period
+        q2, q1 = np.zeros_like(time), np.zeros_like(time)
+        for start in range(14):
+            fall = start * PERIOD + 25e-9
+            held = (time >= fall + 2e-9) & (time < fall + PERIOD + 2e-9)
+            value = base + 1e-3 * start
+            q2[held] = vdd if value > vq else 0.0
+            q1[held] = vdd if value > vq / k else 0.0
+        wave["q2" + tag], wave["q1" + tag] = q2, q1
+    return wave
+
+
+def test_loop_figures_known_answer():
+    loop, offset, _, _ = loop_figures(opened_loop(), 1.2)
+    assert loop.b1 == pytest.approx(0.11, rel=0.01)
+    assert loop.ufs == pytest.approx(4.4e-3, rel=0.01)
+    assert loop.a2 == pytest.approx(0.45, rel=0.02)
+    assert offset == pytest.approx(30e-6, abs=3e-6)
+    assert loop.first == pytest.approx((25e-9 - 1.2e-9) / PERIOD, abs=0.01)
+    assert loop.vq_up == pytest.approx(24.4e-3, abs=0.5e-3)
+    assert loop.k == pytest.approx(0.9, abs=0.03)
+
+
+def test_thresholds_in_the_upper_staircase():
+    loop, _, _, _ = loop_figures(opened_loop(vq=31.6e-3, k=1.1), 1.2)
+    assert loop.vq_up == pytest.approx(31.6e-3, abs=0.5e-3)
+    assert loop.k == pytest.approx(1.1, abs=0.04)
+    assert abs(loop.x1_start) < 1e-3
+
+
+def test_loop_figures_see_the_sign_of_the_offset():
+    _, offset, _, _ = loop_figures(opened_loop(offset=-50e-6), 1.2)
+    assert offset == pytest.approx(-50e-6, abs=3e-6)
+
+
+def test_loop_figures_fail_without_a_release():
+    wave = opened_loop()
+    wave["rstb"] = np.zeros_like(wave["rstb"])
+    with pytest.raises(TraceError):
+        loop_figures(wave, 1.2)
+
+
+def test_loop_figures_fail_on_a_missing_vector():
+    wave = opened_loop()
+    del wave["q1a"]
+    with pytest.raises(TraceError):
+        loop_figures(wave, 1.2)
+
+
+def test_staircase_that_never_decides_fails():
+    wave = opened_loop(vq=45e-3)
+    rises = np.arange(PERIOD, 14 * PERIOD, PERIOD)
+    falls = np.arange(25e-9, 14 * PERIOD, PERIOD)
+    with pytest.raises(TraceError):
+        staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, 0.6)
+
+
+def test_staircase_with_a_narrow_uneven_stretch_is_taken_at_its_middle():
+    wave = opened_loop(vq=24.5e-3)
+    wave["q2a"][(wave["time"] > 13 * PERIOD) & (wave["time"] < 13 * PERIOD + 20e-9)] = 0.0
+    rises = np.arange(PERIOD, 14 * PERIOD, PERIOD)
+    falls = np.arange(25e-9, 14 * PERIOD, PERIOD)
+    threshold = staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, 0.6)
+    assert threshold == pytest.approx(25.5e-3, abs=1e-6)
+
+
+def test_staircase_with_a_wide_uneven_stretch_fails():
+    wave = opened_loop()
+    wave["q2b"][wave["time"] > 11 * PERIOD] = 0.0
+    rises = np.arange(PERIOD, 14 * PERIOD, PERIOD)
+    falls = np.arange(25e-9, 14 * PERIOD, PERIOD)
+    with pytest.raises(TraceError):
+        staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, 0.6)
