@@ -90,8 +90,15 @@ test-python:
 test-rtl:
 	$(MAKE) -C rtl test synth
 
+# The configurations run side by side, each into its own log, which is printed once both have ended.
 signoff: rtl layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 loop:
 	python3 -m tools.loop_constants

@@ -16,8 +16,9 @@ offset: input-referred offset and full scale of one readout, and the output of o
 * SUPPLIES
 * Every node gets 10 Gohm to ground (at most 0.13 nA), so that int2's plates between open switches have a DC path.
 * With the default trtol of 7 one sample in about sixty stopped with 'timestep too small' at a clock edge; trtol = 1
-* keeps the truncation-error steps tighter, at about 1.8 times the run time.
-.option rshunt=1e10 trtol=1
+* keeps the truncation-error steps tighter, at about 1.8 times the run time. KLU gives the same figures on the
+* extraction in three quarters of the time (offset, u_fs and bridge of one sample to 0.1 uV).
+.option rshunt=1e10 trtol=1 klu
 vss vss 0 0
 vsupply vdd 0 {vdd}
 

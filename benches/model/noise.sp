@@ -47,7 +47,7 @@ rdc2 x1n sumn 1g
 op
 let bridge_v = v(top) - v(xcell.foot)
 echo "bridge_v = $&bridge_v"
-noise v(x1p, x1n) vin dec 4 1 100meg 1
+noise v(x1p, x1n) vin dec 2 1 100meg 1
 setplot noise1
 set filetype=ascii
 write noise.raw

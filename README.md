@@ -95,8 +95,9 @@ same figures in the CI run and leaves column_word 6 minutes of margin.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45 with XSPICE and
-d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and a
-Python with KLayout's module as `$PYTHON_EXE`. Only a `signoff run` whose last line is
+d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest, and a Python with KLayout's
+module as `$PYTHON_EXE`. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 - `make` builds the logic and runs one column at typical, and prints each cell's bit, dV and cycles to decision.
@@ -109,6 +110,12 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
   and `make mismatch` the offset record over 120 samples, the extreme corners and the temperature and supply limits
   (both outside CI, recorded in `doc/crossings.rst` and `doc/design_notes.rst`).
 - `make loop` prints the behavioural loop's state bounds and stop figures.
+- `make flow` takes the control logic through the kit's stock OpenROAD flow into `build/flow/`, and `make
+  flow-figures` prints its routing violations, slacks and power (the sign-off's `flow` bench).
+- `python3 -m tools.logic_cases` writes the logic testbench's decision sequences from the model into
+  `tests/cases/logic/`, from the model bench's record at typical in `tests/cases/model_tt.json`.
+- `make datasheet-plots` draws the datasheet's curves into `doc/` from a full sign-off run in
+  `build/signoff/bridgekey`.
 
 ## Layout of the repository
 
@@ -116,11 +123,12 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | `cells/` | one leaf block a file: bridge_cell, column_source, row_driver, gm_fc, int1, int2, strongarm, dac_rz, clock_gen, bias_gen, logic_switch |
 | `levels/` | readout and column, which instantiate the leaves and are included by the benches |
-| `benches/` | ngspice decks and the scripts that read their waveforms |
+| `benches/` | ngspice decks and the scripts that read their waveforms; `benches/model/` holds the model bench's block decks |
 | `layout/` | the klayout.db script that draws gm_fc and int1, and the script that plots them |
 | `rtl/` | the conversion control and its co-simulation wrappers |
-| `bridgekey/` | Python: the behavioural loop and the waveform measurements |
-| `tools/` | Python: the loop constants, the mismatch record and the crossing tables |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control logic |
+| `bridgekey/` | Python: the behavioural loop, the model of errors and noise, and the waveform measurements |
+| `tools/` | Python: the loop constants, the mismatch record, the crossing tables, the logic cases, the flow figures and the datasheet plots |
 | `signoff/` | the sign-off configurations (whole macro, drawn front end), the locked limits and the pending list |
-| `doc/` | design review, design notes, the crossing record and the layout plot |
+| `doc/` | datasheet, design review, design notes, the crossing record and the plots |
 | `tests/` | Python tests, RTL benches, planted faults and test inputs |
