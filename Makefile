@@ -67,7 +67,7 @@ crossing.%:
 	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
 # CONTROL LOGIC THROUGH THE STOCK FLOW
-# flow runs the kit's OpenROAD flow afresh into build/flow on two threads, and flow-figures runs it only when a
+# flow runs the kit's OpenROAD flow afresh into build/flow on four threads, and flow-figures runs it only when a
 # source has changed since, then times the layout at each corner.
 .PHONY: flow flow-figures
 FLOW_SOURCES := rtl/bridgekey_ctrl.sv $(filter-out flow/slack.tcl,$(wildcard flow/*))

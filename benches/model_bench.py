@@ -82,22 +82,31 @@ class Runner:
             handle.write("set num_threads=1\nset ng_nomodcheck\n")
             handle.writelines(f"osdi {os.path.join(kit, model)}\n" for model in models)
 
-    def run(self, name, deck, temp, vdd, mismatch=False, extra=""):
+    def start(self, name, deck, temp, vdd, mismatch=False):
+        """One ngspice run in the background, on one thread."""
         header = os.path.join(self.folder, f"{name}.header.spice")
         with open(header, "w") as handle:
             handle.write(header_at(self.header, temp, vdd, mismatch))
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
-            handle.write(f"{name}\n.include {header}\n.include {self.netlist}\n{extra}{inline(os.path.join(DECKS, deck))}")
+            handle.write(f"{name}\n.include {header}\n.include {self.netlist}\n{inline(os.path.join(DECKS, deck))}")
         with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+            return name, subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=log,
+                                          stderr=subprocess.STDOUT)
+
+    def finish(self, started):
+        name, process = started
+        status = process.wait()
         with open(os.path.join(self.folder, f"{name}.log")) as log:
             text = log.read()
         failed = [line for line in text.splitlines() if re.search(r"\berror\b|timestep too small", line, re.IGNORECASE)
                   and "Reference value" not in line]
-        if status.returncode or failed:
-            raise BenchError(f"{name}: ngspice failed ({status.returncode}): {failed[:3]}")
+        if status or failed:
+            raise BenchError(f"{name}: ngspice failed ({status}): {failed[:3]}")
         return text
+
+    def run(self, name, deck, temp, vdd, mismatch=False):
+        return self.finish(self.start(name, deck, temp, vdd, mismatch))
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -165,8 +174,8 @@ def loop_at(runner, temp, vdd):
     return blocks.loop_figures(load_wrdata(runner.path("loop.txt")), vdd)
 
 
-def transistors(runner, temp, vdd):
-    runner.run("column", "column.sp", temp, vdd)
+def transistors(runner, started, vdd):
+    runner.finish(started)
     wave = load_wrdata(runner.path("column.txt"))
     found = [conversion for conversion in conversions(wave, vdd, [0]) if conversion.row == 0]
     if not found:
@@ -183,17 +192,23 @@ def main():
         raise BenchError(f"the corner's {corner[0]:g} C and {corner[1]:g} V are neither enrolment nor a limit")
     runner = Runner(env)
 
-    noises, voltages = [], []
-    for temp, vdd in conditions:
-        noise, bridge_voltage, raw, sources = noise_at(runner, temp, vdd)
-        noises.append(noise)
-        voltages.append(bridge_voltage)
-        if (temp, vdd) == corner:
-            corner_sources = sources
+    # The transistor run is the longest, so it runs beside the block simulations, each on one thread.
+    column = runner.start("column", "column.sp", *corner)
+    try:
+        noises, voltages = [], []
+        for temp, vdd in conditions:
+            noise, bridge_voltage, raw, sources = noise_at(runner, temp, vdd)
+            noises.append(noise)
+            voltages.append(bridge_voltage)
+            if (temp, vdd) == corner:
+                corner_sources = sources
+        nulls, gms, spread = offsets(runner, conditions)
+        loop, systematic, _, _ = loop_at(runner, *corner)
+        cell = transistors(runner, column, corner[1])
+    finally:
+        if column[1].poll() is None:
+            column[1].kill()
     scales = np.array(voltages) / voltages[0]
-    nulls, gms, spread = offsets(runner, conditions)
-    loop, systematic, _, _ = loop_at(runner, *corner)
-    cell = transistors(runner, *corner)
 
     # CONDITIONS
     # The loop constants are taken at the corner's own supply and temperature. Elsewhere u_fs follows the Gm's

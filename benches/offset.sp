@@ -2,10 +2,11 @@ offset: input-referred offset and full scale of one readout, and the output of o
 * The Gm inputs see the bridge cell's own common mode through 600 ohm a side, about what the cell's sense nodes
 * present. Phase A holds zero input and phase B +2 mV, with three periods of reset between them as between rows.
 * offset_post.py counts the DAC pulses from up and dn and reads X1 at both ends of each phase. This charge
-* balance on C1 has no quantization error left, so 16 and 12 periods are enough.
+* balance on C1 has no quantization error left, so 12 and 8 periods are enough: on one extracted sample they gave
+* the offset of 16 and 12 periods to 0.2 uV and u_fs to 0.1%.
 * EN is high from the operating point on, so the bias is settled without a wake-up transient, and four periods
 * bring the clocked circuits to their steady state before the first release.
-.param n_wake=4 n_a=16 n_gap=3 n_b=12
+.param n_wake=4 n_a=12 n_gap=3 n_b=8
 .param t_a={n_wake*50n + 1n}
 .param t_a_end={t_a + n_a*50n}
 .param t_b={t_a_end + n_gap*50n}

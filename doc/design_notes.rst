@@ -195,7 +195,8 @@ Offset bench
 
 - The first cut took 14 minutes a sample: a 0.1 ns print step capped the time step (about 650 points a period),
   with a 1.8 us wake-up and 96 counted periods. The bench now starts with EN high from the operating point, steps at
-  1 ns, and counts 16 periods at zero input and 12 at +2 mV, about 70 CPU-seconds a sample at tt.
+  1 ns, and counts 16 periods at zero input and 12 at +2 mV, about 70 CPU-seconds a sample at tt. For CI's time it
+  now counts 12 and 8 periods on the KLU solver, which gave one extracted sample's offset to 0.2 uV.
 - The double sum corrected with the X2 residue drifted with the run length (u_fs from 4.23 to 4.27 mV between 12 and
   32 periods), because X1 is still settling from the DAC pulse when it is sampled. ``offset_post.py`` uses a charge
   balance on C1 instead: the DAC pulses counted from UP and DN plus the change of X1 over b1, read at two quiet
@@ -343,8 +344,7 @@ them afresh, because enrolment and evaluations can lie years apart. The unstable
 design review: 100 dies a corner, each enrolled at 27 C and 1.2 V at the corner's process and evaluated 100 times
 at each limit, a bit being unstable if any evaluation differs.
 
-We first built the model with the loop constants measured in an open loop at a period's end. Two choices were
-made on the way:
+Two choices of the bench came from failures on its way:
 
 - The trapezoidal rule rings in a StrongARM's regeneration. On the loop deck it flipped staircase decisions up to
   7 mV from the threshold, while gear gave a clean step. The loop deck runs gear, and a decision band narrower than
@@ -357,6 +357,38 @@ model --corner tt --schematic`` they give an offset sigma of 0.480 mV against th
 0.539), and drifts of 12.3, 14.0, 28.4 and 27.4 uV rms at 0 C/1.08 V, 0 C/1.32 V, 85 C/1.08 V and 85 C/1.32 V
 against 14.8, 15.9, 32.9 and 32.3 uV. Each lies within the record's 90% interval for 30 seeds (0.83 to 1.27 of its
 value), at its low side, since the copies hold only the Gm.
+
+Unstable bits and the Gm's loads
+--------------------------------
+
+The first model runs missed the limit. With the Gm's loads at W/L 2 (2.8/1.4 um) the bench gave 3.23% at tt,
+3.13% at ss_cold and 2.97% at ff_hot over 20 dies (``signoff sim`` at each corner, extracted front end). Flicker
+noise set it. On the tt record the model gave 1.0% with the flicker taken out and 0.8% with no noise at all, which
+is the drift and the bridge voltage's change between conditions. The flicker's lowest frequency moves the figure
+only as its logarithm: 2.25% from 1 Hz, 2.52% from one day and 3.0% from ten years. The input-referred flicker at
+10 Hz came from the loads (738 nV/rtHz each), the input pair (669 each), the folding sinks (201 each) and the
+four bridge resistors (215 each). We tried four changes on copies of the project, each through the model bench
+at tt:
+
+==================================================== ============== =================================================
+Change                                                Unstable at tt Outcome
+==================================================== ============== =================================================
+Gm bias doubled in bias_gen (extracted Gm)            2.91%          no gain, the loads' flicker scales with their
+                                                                     current; dropped
+Loads 2.8/2.8 um (schematic)                          2.47%          Gm CMFB margin 44.5 deg, under its 45 deg row
+Loads 2.8/2.8 um and input pair 240 um (schematic)    2.33%          the same CMFB margin; a larger redraw
+Loads 1.4/2.8 um, CMFB diodes 0.7/2.8 um (schematic)  2.63%          2.87% at ss_cold, 2.78% at ff_hot, CMFB margin
+                                                                     66 to 73 deg; adopted
+==================================================== ============== =================================================
+
+The schematic baseline was 2.94% at tt over the same 20 dies. The adopted loads keep their gate area, so the
+CMFB pole stays, and halve their transconductance, which quarters their share of the input-referred flicker. They
+also lower the offset sigma from 0.48 to 0.41 mV. Both columns converted at ss_cold and ff_hot with them, and the
+drawing moved the p-cascodes out to +-6.4 um and the pull-up to 15.5 um inside the same 40 um cell.
+
+A model figure over 20 dies spread by about 0.3% between random streams, so the bench now models 100 dies a
+corner. The 1.5% stretch row stays out of reach: the bridge's own flicker and the drift alone leave about 1%, and
+halving the rest needs the input pair several times larger or a chopped front end.
 
 Control logic around the model
 ------------------------------

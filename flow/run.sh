@@ -10,13 +10,13 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# The flow runs on its own make, two threads wide, whatever make called this script.
+# The flow runs on its own make, four threads wide, whatever make called this script.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 # Yosys's abc can hang with a long TMPDIR while TERM is unset.
 export TMPDIR=/tmp
 
 start=$(date +%s)
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 > flow.log 2>&1; then
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=4 > flow.log 2>&1; then
   tail -n 30 flow.log >&2
   echo "flow failed, log in build/flow/flow.log" >&2
   exit 1
