@@ -387,8 +387,10 @@ also lower the offset sigma from 0.48 to 0.41 mV. Both columns converted at ss_c
 drawing moved the p-cascodes out to +-6.4 um and the pull-up to 15.5 um inside the same 40 um cell.
 
 A model figure over 20 dies spread by about 0.3% between random streams, so the bench now models 100 dies a
-corner. The 1.5% stretch row stays out of reach: the bridge's own flicker and the drift alone leave about 1%, and
-halving the rest needs the input pair several times larger or a chopped front end.
+corner. With the drawn loads the CI run on revision 99cdc2b gave 2.54%, 2.57% and 2.71% at tt, ss_cold and ff_hot
+(extracted front end), and the worst of the 100 dies 5.6% at ff_hot. The 1.5% stretch row stays out of reach: the
+bridge's own flicker and the drift alone leave about 1%, and halving the rest needs the input pair several times
+larger or a chopped front end.
 
 Control logic around the model
 ------------------------------
@@ -435,3 +437,18 @@ utilisation.
   so the header drops about 60 mV at ss_cold rather than 39 mV. The slow corner's setup slack of 7.9 ns leaves
   room for it. Registers and the clock tree draw about two thirds of the power, most of it in the 320-bit key
   register, which is clocked every cycle.
+
+Planted faults
+--------------
+
+- int2_miller_cap (``tests/faults/int2_miller_cap.patch``) types one of int2's Miller capacitors small; int2_pm
+  catches it.
+- frontend_pair_gate gates one finger of int1's input pair by sumn in ``layout/frontend.py``; LVS of int1 catches
+  it in ``signoff/frontend.toml``.
+- readout_dn_x1_pair leaves the DN comparator's X1 pair unswapped in ``levels/readout.spice``, as a copy of the UP
+  comparator's line with only the X2 pair turned round. The blocks that the model measures are unchanged, so the
+  model still gives 5 periods for the 2 mV cell at tt while the transistors take 8, and model_agreement_typical
+  (3 cycles against at most 2) catches it. The fault is judged at typical alone, because each corner's rerun of
+  the model bench costs about 8 minutes after the other checks, where CI has no room for three.
+- decim_double_sum_order adds the previous c1 to c2 in the decimator; the logic testbench's cases from the model
+  catch it.

@@ -27,11 +27,12 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on this revision in a clean clone. gm_fc and
+Every figure below comes from the `signoff run` that `.ci/run` made on revision 99cdc2b in a clean clone. gm_fc and
 int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
-blocks are schematics with estimated wire loads. The worst value is over the corners tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in `signoff/` and
-`signoff/pending`.
+blocks are schematics with estimated wire loads. Model figures come from `bridgekey/model.py` with the figures of
+block simulations at each corner, and its noise is an estimate from .noise. The worst value is over the corners tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is
+in `signoff/` and `signoff/pending`, and `doc/datasheet.rst` gives the minimum and maximum of each.
 
 | Figure | tt | Worst, corner | Limit | Bench |
 |---|---|---|---|---|
@@ -42,32 +43,43 @@ blocks are schematics with estimated wire loads. The worst value is over the cor
 | Active power, one readout and its column | 0.87 mW | | 2 mW | `column` (tt only) |
 | Power-down current, one readout and its column | 0.009 uA | 0.28 uA, ff_hot | 1 uA | `powerdown` (schematic) |
 | UP and DN held low in power-down | yes | yes | yes | `powerdown` (schematic) |
-| Readout offset sigma, 30 samples | 0.40 mV | | | `offset` |
+| Readout offset sigma, 30 samples | 0.395 mV | | | `offset` |
 | Bridge output sigma, same samples | 2.90 mV | | | `offset` |
-| Offset over bridge sigma | 0.138 | | 0.35 | `offset` |
+| Offset over bridge sigma | 0.136 | | 0.35 | `offset` |
 | Bridge cell sigma, 30 samples | 3.10 mV | | | `bridge_cell` (schematic) |
-| int1 phase margin | 84.4 deg | 80.4 deg, ff_hot | 55 deg | `frontend_loops` |
-| int1 output common-mode phase margin | 60.9 deg | 58.8 deg, ff_hot | 45 deg | `frontend_loops` |
-| Gm common-mode phase margin | 61.0 deg | 59.0 deg, ff_hot | 45 deg | `frontend_loops` |
+| int1 phase margin | 84.5 deg | 80.5 deg, ff_hot | 55 deg | `frontend_loops` |
+| int1 output common-mode phase margin | 60.7 deg | 58.2 deg, ss_cold | 45 deg | `frontend_loops` |
+| Gm common-mode phase margin | 72.0 deg | 67.1 deg, ss_cold | 45 deg | `frontend_loops` |
 | int2 phase margin | 73.3 deg | 70.4 deg, ff_hot | 55 deg | `int2_loops` (schematic) |
-| int2 output common-mode phase margin | 79.6 deg | 79.3 deg, ss_cold | 45 deg | `int2_loops` (schematic) |
+| int2 output common-mode phase margin | 79.6 deg | 79.4 deg, ss_cold | 45 deg | `int2_loops` (schematic) |
+| Unstable bits, 100 evaluations at each limit after enrolment at 27 C and 1.2 V | 2.54% | 2.71%, ff_hot | 3% (1.5% at tt, stretch) | `model` (model) |
+| Model against transistors, cycles of a 2 mV cell | 0 | 0, tt | 2 | `model` |
+| Mean cycles per bit over the array | 7.58 | 8.24, ff_hot | 64 (stretch) | `model` (model) |
+| Failed checks of the logic testbench around the model | 0 | | 0 | `logic` (RTL in Icarus) |
+| Unknown outputs after reset | 0 | | 0 | `logic` (RTL in Icarus) |
 | Wake-up to a valid key, every cell at its longest conversion | 132.5 us | | 150 us | `logic` (RTL in Icarus) |
+| Routing violations of the control logic | 0 | | 0 | `flow` (OpenROAD) |
+| Setup slack at slow and at fast, 5% derate | 7.87 ns, 12.10 ns | | 0 ns | `flow` (OpenROAD) |
+| Hold slack at slow and at fast, 5% derate | 0.342 ns, 0.099 ns | | 0 ns | `flow` (OpenROAD) |
 
 The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
 measure +2.01, +0.50 and -0.50 mV there (0.49 mV at ss_cold, 0.50 mV at ff_hot). The power figure covers the
-column's own supply and 1/16 of the row drivers' supply; the logic's own power will come from the flow's power
-report. The extracted netlist draws its mismatch in another order than the schematic, so the 30 offset samples are
-other dies than the schematic's seeds 1 to 30. Thirty samples give a sigma only to about a fifth; the mismatch
-record of `make mismatch` (schematic, 120 loop samples and 300 bridge cells) gives an offset sigma of 0.481 mV
-(0.435 to 0.539 mV at 90% confidence), a bridge sigma of 2.81 mV and a ratio of 0.171 (0.147 to 0.199), and its
-drift at the temperature and supply limits implies at most 0.35% unstable bits (`doc/design_notes.rst`). Every
-block's shortest bench was also run at the crossings of the ranges (`doc/crossings.rst`).
+column's own supply and 1/16 of the row drivers' supply. The flow's power report puts the whole control logic at
+3.48 mW at its fast corner, or 218 uW a column, beside the 0.87 mW of each readout and
+its column. The extracted netlist draws its mismatch in another order than the schematic, so the 30 offset samples
+are other dies than the schematic's seeds 1 to 30. Thirty samples give a sigma only to about a fifth; the mismatch
+record of `make mismatch` (schematic, before the Gm's loads were changed to W/L 0.5, 120 loop samples and 300
+bridge cells) gives an offset sigma of 0.481 mV (0.435 to 0.539 mV at 90% confidence), a bridge sigma of 2.81 mV
+and a ratio of 0.171 (0.147 to 0.199). Every block's shortest bench was also run at the crossings of the ranges
+(`doc/crossings.rst`), before the loads changed.
 
 ### Drawn cells
 
 `layout/frontend.py` draws the Gm and the first integrator from the kit's PCells. `signoff/frontend.toml` checks
 them with the kit's DRC deck, LVS and a capacitance extraction, and holds int1_pm on that extraction; in the CI run
-both cells had no DRC error, matched their schematics, and int1_pm was 80.4 to 88.0 deg over the corners.
+both cells had no DRC error, matched their schematics, and int1_pm was 80.5 to 88.3 deg over the corners. The
+Gm's loads are 1.4/2.8 um since the model's unstable-bit count missed its limit with 2.8/1.4 um loads
+(`doc/design_notes.rst`).
 
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
@@ -78,19 +90,25 @@ both cells had no DRC error, matched their schematics, and int1_pm was 80.4 to 8
 
 ### Run times
 
-Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 26 minutes.
+Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 33
+minutes. For its first ten minutes that run shared the machine with the end of the run before it, which on its own
+had taken column 6 to 7 minutes and powerdown 4 to 5.
 
 | Bench | Time a run |
 |---|---|
-| `column_word` | 24 min, against its limit of 30 |
-| `column` | 7 min |
-| `offset` | 3 to 4.5 min a sample, 30 samples |
-| `powerdown` | 5 min |
+| `column_word` | 25 min |
+| `column` | 9 min |
+| `model` | 6 min |
+| `flow` | 8 min |
+| `offset` | 2.4 to 3.4 min a sample, 30 samples |
+| `powerdown` | 7 min |
+| `logic` | 28 s |
 | `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s |
 
-The extracted front end has one transistor for each finger (162 against the schematic's 73), and with gear
-column_word took 28 to 30 minutes. The column decks now run the trapezoidal rule on the KLU solver, which gave the
-same figures in the CI run and leaves column_word 6 minutes of margin.
+The sign-off runs its benches in the order of the rows, so the model and flow benches start only once the offset
+samples have been handed out. The planted faults run after every row, and the model fault reruns the model bench,
+which is why that fault is judged at typical alone. The model bench runs its transistor cut beside its block
+simulations, two ngspice runs of one thread each.
 
 ## Using it
 
