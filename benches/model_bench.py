@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from bridgekey import blocks  # noqa: E402
-from bridgekey.model import ENROLMENT, LIMITS, Condition, Noise, Rule, convert, unstable_bits  # noqa: E402
+from bridgekey.model import ENROLMENT, LIMITS, Condition, convert, unstable_bits  # noqa: E402
 from bridgekey.trace import TraceError, conversions, load_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -3,7 +3,7 @@
 Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 input-referred density comes from .noise of the converting front end and is turned into one sample a period here.
 """
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -196,7 +196,3 @@ def unstable_bits(enrolment, evaluations, bridge_sigma, dies, seed, repeats=100,
         shares.append(share)
         cycles += [used.mean() / dies for used in periods]
     return np.array(shares), cycles
-
-
-def noiseless(condition):
-    return replace(condition, noise=Noise())

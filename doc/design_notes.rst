@@ -351,6 +351,11 @@ Two choices of the bench came from failures on its way:
   4 mV is taken at its middle.
 - The copies' operating point took dynamic gmin stepping at 0.35 s an iteration on the extraction when it started
   from another condition's point. Each condition now starts from one copy's own operating point.
+- The first staircases ran from 19 to 28.75 mV, and at ff_hot no comparator decided on them: Vq is 27.5 mV there
+  and 19.5 mV at ss_cold. Two staircases now cover 14 to 40 mV in 1 mV steps.
+- Bridge copies fed from an ideal 250 uA started their operating point with the footer off, drove their resistors
+  far past the model's range and wrote megabytes of warnings. Each copy is now held at 0.3 V, which gives the same
+  dV over the bridge voltage, and the noise deck's real column source sets that voltage at each condition.
 
 The Gm copies agree with the loop-level record of ``make mismatch``. Through ``signoff sim signoff/bridgekey.toml
 model --corner tt --schematic`` they give an offset sigma of 0.480 mV against the record's 0.481 mV (0.435 to
@@ -450,5 +455,7 @@ Planted faults
   model still gives 5 periods for the 2 mV cell at tt while the transistors take 8, and model_agreement_typical
   (3 cycles against at most 2) catches it. The fault is judged at typical alone, because each corner's rerun of
   the model bench costs about 8 minutes after the other checks, where CI has no room for three.
+- A first candidate for the model fault, int2's inputs swapped in the readout level, moved the 2 mV cell from 5 to
+  7 periods at tt, so model_agreement (at most 2) still passed, and it was not kept.
 - decim_double_sum_order adds the previous c1 to c2 in the decimator; the logic testbench's cases from the model
   catch it.

@@ -62,6 +62,8 @@ in `signoff/` and `signoff/pending`, and `doc/datasheet.rst` gives the minimum a
 | Setup slack at slow and at fast, 5% derate | 7.87 ns, 12.10 ns | | 0 ns | `flow` (OpenROAD) |
 | Hold slack at slow and at fast, 5% derate | 0.342 ns, 0.099 ns | | 0 ns | `flow` (OpenROAD) |
 
+The stretch row unstable_bits_typical (1.5% at tt) is not met: the model gives 2.54% there, and the design notes
+show why a larger Gm or chopping would be needed. Stretch rows gate nothing, so it is not in `signoff/pending`.
 The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
 measure +2.01, +0.50 and -0.50 mV there (0.49 mV at ss_cold, 0.50 mV at ff_hot). The power figure covers the
 column's own supply and 1/16 of the row drivers' supply. The flow's power report puts the whole control logic at
