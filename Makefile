@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: column
 
 # ONE COLUMN AT TYPICAL
-column: rtl
+column: rtl layout
 	signoff sim signoff/bridgekey.toml column --corner tt
 	@grep '^row ' build/signoff/bridgekey.sim.column/spec/column/tt/post.log
 
 # A column that stops early and waits 128 periods in reset; about 17 minutes a corner, outside CI.
-column-wait: rtl
+column-wait: rtl layout
 	signoff sim signoff/bridgekey.toml column_wait --corner $(or $(CORNER),ss_cold)
 	@grep '^row ' build/signoff/bridgekey.sim.column_wait/spec/column_wait/*/post.log
 
@@ -19,7 +19,7 @@ column-wait: rtl
 # and supply limits, and 300 bridge cells. A run that fails leaves the others going, and the record then names it.
 MISMATCH := build/mismatch
 JOBS ?= $(shell nproc)
-mismatch: rtl
+mismatch: rtl layout
 	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 120 --out $(MISMATCH)/tt
 	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner ss_cold,ff_hot --samples 30 --out $(MISMATCH)/corners
 	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --at temp=0,85 --at vdd=1.08,1.32 --out $(MISMATCH)/drift
@@ -43,7 +43,7 @@ layout-png: layout
 # CROSSINGS OF THE RANGES
 # Each bench once at every crossing, outside CI, three runs at a time in their own folders; about 35 minutes.
 # The sub-make is told -k so that one failed run still leaves the others and the tables.
-CROSSING_BENCHES := column offset powerdown frontend_loops int2_loops
+CROSSING_BENCHES := column offset powerdown frontend_loops int2_loops chopper
 CROSSING_CASES := ss_cold ss_hot ff_low ff_cold ss_bcs ff_wcs
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CASES:%=crossing.%.$(bench)))
 case.ss_cold := --corner ss_cold
@@ -54,7 +54,7 @@ case.ss_bcs := --corner ss_bcs
 case.ff_wcs := --corner ff_wcs
 bench.offset := --samples 0
 
-crossings: rtl
+crossings: rtl layout
 	-$(MAKE) -k -j3 -Otarget $(CROSSING_RUNS)
 	python3 -m tools.crossings_table build/crossings > build/crossings/tables.rst; \
 	  status=$$?; cat build/crossings/tables.rst; exit $$status

@@ -2,10 +2,12 @@ column: wake-up and three test cells of one column, whole readout on transistors
 * Row 0 holds a +2 mV cell, row 1 +0.5 mV and row 2 -0.5 mV; the other rows are balanced and wait.
 * Test cells lengthen or shorten one rppd leg, sized for their nominal dV at tt, where the column source gives the
 * highest bridge voltage, so that |dV| is no larger at any other corner. column_post.py prints each cell's dV.
-.param t_en=200n
+.param t_en=200n chop_mode=1
 .param dl0=-0.0636u dl1=-0.01603u dl2=0.01603u
 .param dl3=0 dl4=0 dl5=0 dl6=0 dl7=0 dl8=0 dl9=0 dl10=0 dl11=0 dl12=0 dl13=0 dl14=0 dl15=0 dl16=0 dl17=0 dl18=0 dl19=0
 .include column_rig.spice
+vchop chop_src 0 {chop_mode*vdd}
+rchop chop_src chop 200
 .model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col.vvp"]
 
 .control

@@ -4,7 +4,9 @@
 * 1 Tohm was too weak for the extracted front end at ss_cold.
 * The column decks run the trapezoidal rule on KLU: on a 2.5 us cut with the extracted front end that took 294 s
 * against 380 s with gear on KLU, which column_word's 30 minutes need. No column deck runs .noise.
-.option rshunt=1e10 klu method=trap
+* reltol = 2e-3: a 3 us cut of the chopped column took 6.4 minutes against 8.0 with the default, with the same
+* votes and dV to 0.1 uV.
+.option rshunt=1e10 klu method=trap reltol=2e-3
 * vdd feeds the column's own circuits, vddr the row drivers, which 16 columns share.
 vss vss 0 0
 vsupply vdd 0 {vdd}
@@ -21,11 +23,12 @@ vclock clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren en_src en_in 200
+* CHOP comes from the deck, which sets chop_mode.
 
 * COLUMN UNDER TEST
 .include ../levels/readout.spice
 .include ../levels/column.spice
-xcol vdd vss vddr ibias clk en_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 rst_in rstb_in up dn lclk lrstb en enb spl snl top column dl0={dl0} dl1={dl1} dl2={dl2} dl3={dl3} dl4={dl4} dl5={dl5} dl6={dl6} dl7={dl7} dl8={dl8} dl9={dl9} dl10={dl10} dl11={dl11} dl12={dl12} dl13={dl13} dl14={dl14} dl15={dl15} dl16={dl16} dl17={dl17} dl18={dl18} dl19={dl19}
+xcol vdd vss vddr ibias clk en_in chop sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 rst_in rstb_in up dn lclk lrstb en enb spl snl top column dl0={dl0} dl1={dl1} dl2={dl2} dl3={dl3} dl4={dl4} dl5={dl5} dl6={dl6} dl7={dl7} dl8={dl8} dl9={dl9} dl10={dl10} dl11={dl11} dl12={dl12} dl13={dl13} dl14={dl14} dl15={dl15} dl16={dl16} dl17={dl17} dl18={dl18} dl19={dl19}
 
 * CONTROL LOGIC
 * The RTL runs in Icarus, from the image that the deck's model card ctrl names. Its inputs are sampled from the column's logic clock, reset release and latched decisions.

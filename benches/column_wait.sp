@@ -3,11 +3,13 @@ column_wait: a strong cell that stops early, the longest wait in reset, then a w
 * stops after a few periods and waits in reset for the rest of the row. Row 1 holds a -0.5 mV cell, which must
 * decide as it does from a fresh start. Cells are sized for their nominal dV at ss_cold, and column_post.py prints
 * the actual dV of each cell.
-.param t_en=200n
+.param t_en=200n chop_mode=1
 .param dl0=-0.2299u dl1=0.01437u
 .param dl2=0 dl3=0 dl4=0 dl5=0 dl6=0 dl7=0 dl8=0 dl9=0 dl10=0 dl11=0 dl12=0 dl13=0 dl14=0 dl15=0 dl16=0 dl17=0 dl18=0 dl19=0
 
 .include column_rig.spice
+vchop chop_src 0 {chop_mode*vdd}
+rchop chop_src chop 200
 .model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col_wait.vvp"]
 
 .control

@@ -1,10 +1,12 @@
 column_word: all 20 cells of one column converted in turn, whole readout on transistors with the logic co-simulated
 * Every cell is at least 1 mV but the 0.5 mV pair in rows 9 and 10, so that each row decides within about 15 periods.
 * Nominal dV in mV at tt by row: +1.5 -1 +2 -1.2 +1 +3 -2.5 -1 +1.2 +0.5 -0.5 +1.8 -1.5 -1.1 +2.2 +1.3 -1.6 +1 -2 +1.4, sized like the column bench's cells.
-.param t_en=200n
+.param t_en=200n chop_mode=1
 .param dl0=-0.04830u dl1=0.03220u dl2=-0.06440u dl3=0.03864u dl4=-0.03220u dl5=-0.09660u dl6=0.08050u dl7=0.03220u dl8=-0.03864u dl9=-0.01603u
 .param dl10=0.01603u dl11=-0.05796u dl12=0.04830u dl13=0.03542u dl14=-0.07084u dl15=-0.04186u dl16=0.05152u dl17=-0.03220u dl18=0.06440u dl19=-0.04508u
 .include column_rig.spice
+vchop chop_src 0 {chop_mode*vdd}
+rchop chop_src chop 200
 .model ctrl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/bridgekey_col.vvp"]
 
 .control

@@ -1,6 +1,7 @@
 """Model bench: block simulations at one process corner, the model's unstable bits, and the transistor check."""
 import json
 import os
+from concurrent.futures import ProcessPoolExecutor
 import re
 import subprocess
 import sys
@@ -11,13 +12,17 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from bridgekey import blocks  # noqa: E402
-from bridgekey.model import ENROLMENT, LIMITS, Condition, convert, unstable_bits  # noqa: E402
+from bridgekey.model import (COLUMNS, ENROLMENT, LIMITS, ROWS, Condition, convert, draw_die, key_inputs,  # noqa: E402
+                             unstable_bits)
 from bridgekey.trace import TraceError, conversions, load_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
-GM_COPIES = 64
+GM_COPIES = 8       # for the mean transconductance; the offsets come from the chopped copies
 BRIDGE_COPIES = 160
+CHOPPED_COPIES = 24
+CHOP_START = 70e-9   # after the first toggle at 25 ns has settled
+CHOP_END = 180e-9
 DIES = 100
 SEED = 7
 
@@ -122,15 +127,17 @@ def noise_at(runner, temp, vdd):
     match = re.search(r"^bridge_v\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
         raise BenchError(f"{tag}: no bridge voltage printed")
-    return blocks.fit_noise(raw["frequency"], raw["inoise_spectrum"]), float(match.group(1)), raw, sources
+    chopped = np.sqrt(np.maximum(raw["inoise_spectrum"] ** 2 - sources["gm_flicker"] ** 2, 0.0))
+    noise = {"straight": blocks.fit_noise(raw["frequency"], raw["inoise_spectrum"]),
+             "chopped": blocks.fit_noise(raw["frequency"], chopped)}
+    return noise, float(match.group(1)), raw, sources
 
 
 def offsets(runner, conditions):
-    """Nulls and transconductances of the Gm copies at each condition, and dV over the bridge voltage of the bridge
-    copies at enrolment. Each condition is one run that starts from one copy's operating point there, because a
-    start from another condition's point fell back to gmin stepping, at about 0.35 s an iteration on the
-    extraction."""
-    nulls, gms = [], []
+    """Nulls and the mean transconductance of a few Gm copies, and dV over the bridge voltage of the bridge copies,
+    at each condition. Each condition is one run that starts from one copy's operating point there, because a start from
+    another condition's point fell back to gmin stepping, at about 0.35 s an iteration on the extraction."""
+    nulls, gms, spreads = [], [], []
     for index, (temp, vdd) in enumerate(conditions):
         with open(runner.path("copies.spice"), "w") as handle:
             handle.write("xg1 vdd vss inp inn vcm en enb gm_copy\n.control\nop\nprint all > single.txt\n.endc\n")
@@ -147,40 +154,64 @@ def offsets(runner, conditions):
         lines = [f"xg{k} vdd vss inp inn vcm en enb gm_copy" for k in range(1, GM_COPIES + 1)]
         lines += [".nodeset " + " ".join(f"v(xg{k}.{node})={value:.6g}" for node, value in start.items())
                   for k in range(1, GM_COPIES + 1)]
-        bridges = BRIDGE_COPIES if index == 0 else 0
-        lines += [f"xb{k} vdd vss spl{k} snl{k} top{k} bridge_copy" for k in range(1, bridges + 1)]
+        lines += [f"xb{k} vdd vss spl{k} snl{k} top{k} bridge_copy" for k in range(1, BRIDGE_COPIES + 1)]
         lines += [".control", "set wr_singlescale", "dc vdiff 0 1m 1m",
-                  "wrdata gm.txt " + " ".join(f"i(v.xg{k}.vnull)" for k in range(1, GM_COPIES + 1))]
-        if bridges:
-            lines.append("wrdata bridge.txt " + " ".join(f"v(spl{k},snl{k}) v(top{k},xb{k}.xcell.foot)"
-                                                         for k in range(1, bridges + 1)))
-        lines += [".endc", ""]
+                  "wrdata gm.txt " + " ".join(f"i(v.xg{k}.vnull)" for k in range(1, GM_COPIES + 1)),
+                  "wrdata bridge.txt " + " ".join(f"v(spl{k},snl{k}) v(top{k},xb{k}.xcell.foot)"
+                                                  for k in range(1, BRIDGE_COPIES + 1)),
+                  ".endc", ""]
         with open(runner.path("copies.spice"), "w") as handle:
             handle.write("\n".join(lines))
         runner.run(f"offset_copies_{index}", "offset.sp", temp, vdd, mismatch=True)
         null, gm = blocks.offset_nulls(np.loadtxt(runner.path("gm.txt")))
         nulls.append(null)
         gms.append(np.abs(gm).mean())
-        if bridges:
-            table = np.atleast_2d(np.loadtxt(runner.path("bridge.txt")))
-            if table.shape != (2, 2 * bridges + 1):
-                raise BenchError(f"bridge.txt holds {table.shape} values, {2 * bridges + 1} a row expected")
-            spread = table[0, 1::2] / table[0, 2::2]
-    return np.array(nulls), np.array(gms), spread
+        table = np.atleast_2d(np.loadtxt(runner.path("bridge.txt")))
+        if table.shape != (2, 2 * BRIDGE_COPIES + 1):
+            raise BenchError(f"bridge.txt holds {table.shape} values, {2 * BRIDGE_COPIES + 1} a row expected")
+        spreads.append(table[0, 1::2] / table[0, 2::2])
+    return np.array(nulls), np.array(gms), np.array(spreads)
 
 
-def loop_at(runner, temp, vdd):
-    runner.run("loop", "loop.sp", temp, vdd)
+def chopped(runner, conditions, gms):
+    """Residual offset and own offset of the chopped Gm copies at each condition, from a transient over one whole
+    chop period after one period of settling: the mean output current is the residual, and half the difference
+    between the straight and crossed halves is the Gm's own offset, each over the condition's mean
+    transconductance."""
+    residuals, owns = [], []
+    charges = " ".join(f"v(xc{k}.charge)" for k in range(1, CHOPPED_COPIES + 1))
+    for index, ((temp, vdd), gm) in enumerate(zip(conditions, gms)):
+        lines = [f"xc{k} vdd vss incm vcm en enb ch1 ch2 chopped_copy" for k in range(1, CHOPPED_COPIES + 1)]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(ch1) {charges}",
+                  f"tran 1n {CHOP_END * 1e9:g}n", f"wrdata chopped.txt v(ch1) {charges}", ".endc", ""]
+        with open(runner.path("copies.spice"), "w") as handle:
+            handle.write("\n".join(lines))
+        runner.run(f"chopped_{index}", "chopped.sp", temp, vdd, mismatch=True)
+        wave = load_wrdata(runner.path("chopped.txt"))
+        found = [wave[name] for name in wave if name.endswith(".charge)")]
+        if len(found) != CHOPPED_COPIES:
+            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected")
+        # 1 pF turns a volt into a picocoulomb
+        residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], np.array(found) * 1e-12, vdd / 2,
+                                               CHOP_START)
+        residuals.append(residual / gm)
+        owns.append(own / gm)
+    return np.array(residuals), np.array(owns)
+
+
+def loop_at(runner, started, vdd):
+    runner.finish(started)
     return blocks.loop_figures(load_wrdata(runner.path("loop.txt")), vdd)
 
 
 def transistors(runner, started, vdd):
+    """The 2 mV and the 0.05 mV cell's conversions on transistors."""
     runner.finish(started)
     wave = load_wrdata(runner.path("column.txt"))
-    found = [conversion for conversion in conversions(wave, vdd, [0]) if conversion.row == 0]
-    if not found:
-        raise BenchError("the 2 mV cell never finished its conversion")
-    return found[0]
+    found = {conversion.row: conversion for conversion in conversions(wave, vdd, [0, 1])}
+    if set(found) != {0, 1}:
+        raise BenchError(f"the transistor run finished rows {sorted(found)}, rows 0 and 1 expected")
+    return found[0], found[1]
 
 
 # MODEL
@@ -192,8 +223,10 @@ def main():
         raise BenchError(f"the corner's {corner[0]:g} C and {corner[1]:g} V are neither enrolment nor a limit")
     runner = Runner(env)
 
-    # The transistor run is the longest, so it runs beside the block simulations, each on one thread.
+    # The transistor run is the longest, so it and the loop deck run beside the other block simulations, each on
+    # one thread.
     column = runner.start("column", "column.sp", *corner)
+    opened = runner.start("loop", "loop.sp", *corner)
     try:
         noises, voltages = [], []
         for temp, vdd in conditions:
@@ -202,61 +235,112 @@ def main():
             voltages.append(bridge_voltage)
             if (temp, vdd) == corner:
                 corner_sources = sources
-        nulls, gms, spread = offsets(runner, conditions)
-        loop, systematic, _, _ = loop_at(runner, *corner)
-        cell = transistors(runner, column, corner[1])
+        _, gms, spreads = offsets(runner, conditions)
+        residuals, owns = chopped(runner, conditions, gms)
+        loop, systematic, _, _ = loop_at(runner, opened, corner[1])
+        strong, weak = transistors(runner, column, corner[1])
     finally:
-        if column[1].poll() is None:
-            column[1].kill()
+        for _, process in (column, opened):
+            if process.poll() is None:
+                process.kill()
     scales = np.array(voltages) / voltages[0]
+    drifts = np.sqrt(np.mean((spreads - spreads[0]) ** 2, axis=1)) * np.array(voltages)
 
     # CONDITIONS
     # The loop constants are taken at the corner's own supply and temperature. Elsewhere u_fs follows the Gm's
-    # transconductance, which the copies give at every condition; b1 is a DAC current over C1 and stays.
+    # transconductance, which the copies give at every condition; b1 is a DAC current over C1 and stays. With CHOP
+    # high the columns take the residual of the chopped copies and the Gm's own offset moves with the chop; with
+    # CHOP low they take the same copies' own offsets, the noise keeps the Gm's flicker, and the loop is the same
+    # unchopped, with the chopped loop's u_fs.
     here = conditions.index(corner)
-    models = [Condition(loop=replace(loop, ufs=loop.ufs * gms[here] / gm), noise=noise, bridge_scale=scale,
-                        offsets=null) for gm, noise, scale, null in zip(gms, noises, scales, nulls)]
-    bridge_sigma = spread.std(ddof=1) * voltages[0]
+    modes = {}
+    for mode in ("chopped", "straight"):
+        modes[mode] = [
+            Condition(loop=replace(loop, ufs=loop.ufs * gms[here] / gm,
+                                   toggles=loop.toggles if mode == "chopped" else ()),
+                      noise=noise[mode], bridge_scale=scale, bridge_drift=drift,
+                      offsets=residual if mode == "chopped" else own, gm_offsets=own if mode == "chopped" else None)
+            for gm, noise, scale, drift, residual, own in zip(gms, noises, scales, drifts, residuals, owns)]
+    bridge_sigma = spreads[0].std(ddof=1) * voltages[0]
 
     # AGREEMENT
-    _, model_cycles = convert([cell.dv + systematic], models[here].loop)
-    agreement = abs(int(model_cycles[0]) - cell.cycles)
+    models = modes["chopped"]
+    _, model_cycles, model_votes = convert([strong.dv + systematic, weak.dv + systematic], models[here].loop,
+                                           record=True)
+    agreement = abs(int(model_cycles[0]) - strong.cycles)
+    agreement_small = abs(int(model_cycles[1]) - weak.cycles)
+    gap = max(blocks.vote_gap(model_votes[0], strong.votes), blocks.vote_gap(model_votes[1], weak.votes))
 
     # UNSTABLE BITS
-    shares, cycles = unstable_bits(models[0], models[1:], bridge_sigma, DIES, SEED)
+    # The two modes are independent runs of the model, so they take a process each.
+    with ProcessPoolExecutor(len(modes)) as pool:
+        futures = {mode: pool.submit(unstable_bits, conditions_of_mode[0], conditions_of_mode[1:], bridge_sigma, DIES,
+                                     SEED) for mode, conditions_of_mode in modes.items()}
+        results = {mode: future.result() for mode, future in futures.items()}
+    shares, cycles = results["chopped"]
     mean_cycles = cycles[here]
+    flips = mode_flips(models[0], bridge_sigma)
 
-    print("model: noise is an estimate from .noise of the converting front end, not a transient noise run")
+    print("model: noise is an estimate from .noise of the converting front end, not a transient noise run; with "
+          "CHOP high the Gm's flicker is left out and the rest of the spectrum kept")
     print(f"model: corner {env['SIGNOFF_CORNER']}, loop {loop}")
-    for (temp, vdd), noise, null, scale in zip(conditions, noises, nulls, scales):
-        drift = np.sqrt(np.mean((null - nulls[0]) ** 2))
-        print(f"model: {temp:g} C {vdd:g} V: white {np.sqrt(noise.white) * 1e9:.2f} nV/rtHz, flicker "
-              f"{np.sqrt(noise.flicker / 1e3) * 1e9:.1f} nV/rtHz at 1 kHz, offset sigma {null.std(ddof=1) * 1e3:.4f} mV, "
-              f"drift rms {drift * 1e6:.1f} uV, bridge voltage x{scale:.4f}")
-    print(f"model: 2 mV cell, dV {cell.dv * 1e3:.4f} mV, transistors {cell.cycles} periods, model {model_cycles[0]}")
+    print("model: b1, a2, k, Vq, the first period, the X1 start error and the chop phase are taken at the corner's "
+          "own condition and copied to the other four; u_fs follows the Gm copies' transconductance there")
+    for (temp, vdd), noise, own, residual, scale, drift in zip(conditions, noises, owns, residuals, scales, drifts):
+        print(f"model: {temp:g} C {vdd:g} V: white {np.sqrt(noise['chopped'].white) * 1e9:.2f} nV/rtHz, flicker "
+              f"{np.sqrt(noise['straight'].flicker / 1e3) * 1e9:.1f} (CHOP low) and "
+              f"{np.sqrt(noise['chopped'].flicker / 1e3) * 1e9:.1f} (CHOP high) nV/rtHz at 1 kHz, "
+              f"Gm offset sigma {own.std(ddof=1) * 1e3:.4f} mV, drift rms {rms(own - owns[0]) * 1e6:.1f} uV, "
+              f"chopped residual sigma {residual.std(ddof=1) * 1e6:.2f} uV, drift rms "
+              f"{rms(residual - residuals[0]) * 1e6:.2f} uV, bridge voltage x{scale:.4f}, cell drift rms "
+              f"{drift * 1e6:.3f} uV")
+    print(f"model: 2 mV cell, dV {strong.dv * 1e3:.4f} mV, transistors {strong.cycles} periods, model {model_cycles[0]}")
+    print(f"model: 0.05 mV cell, dV {weak.dv * 1e3:.4f} mV, transistors {weak.cycles} periods, model {model_cycles[1]}")
+    for mode, (mode_shares, _) in results.items():
+        print(f"model: CHOP {'high' if mode == 'chopped' else 'low'}: unstable bits mean {100 * mode_shares.mean():.3f}%, "
+              f"90th-percentile die {100 * np.percentile(mode_shares, 90):.3f}%, worst die {100 * mode_shares.max():.3f}%, "
+              f"dies with 10 or more {100 * np.mean(mode_shares * ROWS * COLUMNS >= 10):.0f}%")
+    straight_shares = results["straight"][0]
     figures = {
         "unstable_pct": 100 * shares.mean(),
+        "unstable_pct_p90_die": 100 * np.percentile(shares, 90),
         "unstable_pct_worst_die": 100 * shares.max(),
+        "dies_over_3pct_pct": 100 * np.mean(shares * ROWS * COLUMNS >= 10),
+        "unstable_pct_chop_low": 100 * straight_shares.mean(),
+        "unstable_pct_worst_die_chop_low": 100 * straight_shares.max(),
+        "dies_over_3pct_pct_chop_low": 100 * np.mean(straight_shares * ROWS * COLUMNS >= 10),
+        "mode_flip_pct": flips,
         "agreement_cycles": agreement,
+        "agreement_small_cycles": agreement_small,
+        "vote_gap": gap,
         "mean_cycles": mean_cycles,
-        "transistor_cycles": cell.cycles,
+        "transistor_cycles": strong.cycles,
         "model_cycles": int(model_cycles[0]),
+        "transistor_cycles_small": weak.cycles,
+        "model_cycles_small": int(model_cycles[1]),
         "ufs_mv": loop.ufs * 1e3,
         "b1_mv": loop.b1 * 1e3,
         "a2": loop.a2,
         "k": loop.k,
         "vq_mv": loop.vq_up * 1e3,
         "first_period": loop.first,
+        "chop_phase": loop.toggles[0],
         "x1_start_mv": loop.x1_start * 1e3,
         "systematic_offset_uv": systematic * 1e6,
-        "noise_white_nv": np.sqrt(noises[here].white) * 1e9,
-        "noise_1khz_nv": np.sqrt(noises[here].white + noises[here].flicker / 1e3) * 1e9,
-        "noise_period_uv": noises[here].per_period() * 1e6,
-        "offset_sigma_mv": nulls[0].std(ddof=1) * 1e3,
+        "noise_white_nv": np.sqrt(noises[here]["chopped"].white) * 1e9,
+        "noise_1khz_nv": np.sqrt(noises[here]["chopped"].white + noises[here]["chopped"].flicker / 1e3) * 1e9,
+        "noise_1khz_nv_chop_low": np.sqrt(noises[here]["straight"].white + noises[here]["straight"].flicker / 1e3) * 1e9,
+        "noise_period_uv": noises[here]["chopped"].per_period() * 1e6,
+        "offset_sigma_mv": owns[0].std(ddof=1) * 1e3,
+        "residual_sigma_uv": residuals[0].std(ddof=1) * 1e6,
+        "residual_mean_uv": residuals[0].mean() * 1e6,
         "bridge_sigma_mv": bridge_sigma * 1e3,
     }
-    for (temp, vdd), null in zip(LIMITS, nulls[1:]):
-        figures[f"drift_{temp:g}c_{vdd * 1000:.0f}mv_uv"] = np.sqrt(np.mean((null - nulls[0]) ** 2)) * 1e6
+    for index, (temp, vdd) in enumerate(LIMITS, start=1):
+        tag = f"{temp:g}c_{vdd * 1000:.0f}mv"
+        figures[f"drift_{tag}_uv"] = rms(owns[index] - owns[0]) * 1e6
+        figures[f"residual_drift_{tag}_uv"] = rms(residuals[index] - residuals[0]) * 1e6
+        figures[f"bridge_drift_{tag}_uv"] = drifts[index] * 1e6
     for name in ("bridge", "gm"):
         for part in (name, name + "_flicker"):
             frequency = raw["frequency"]
@@ -266,12 +350,37 @@ def main():
 
     record = {"generated": f"by benches/model_bench.py, the model bench of signoff/bridgekey.toml at {env['SIGNOFF_CORNER']}",
               "corner": env["SIGNOFF_CORNER"], "figures": figures, "loop": asdict(loop),
-              "conditions": [{"temp": temp, "vdd": vdd, "noise": asdict(noise), "bridge_scale": float(scale),
-                              "ufs": model.loop.ufs, "offsets": null.tolist()}
-                             for (temp, vdd), noise, scale, model, null in zip(conditions, noises, scales, models, nulls)],
-              "bridge_sigma": bridge_sigma, "shares": shares.tolist()}
+              "copied": ["b1", "a2", "k", "vq_up", "vq_dn", "first", "x1_start", "toggles"],
+              "conditions": [{"temp": temp, "vdd": vdd, "noise": asdict(noise["chopped"]),
+                              "noise_chop_low": asdict(noise["straight"]), "bridge_scale": float(scale),
+                              "bridge_drift": float(drift), "ufs": model.loop.ufs, "offsets": residual.tolist(),
+                              "gm_offsets": own.tolist()}
+                             for (temp, vdd), noise, scale, drift, model, residual, own
+                             in zip(conditions, noises, scales, drifts, models, residuals, owns)],
+              "bridge_sigma": bridge_sigma, "shares": shares.tolist(), "shares_chop_low": straight_shares.tolist()}
     with open(runner.path("model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+def mode_flips(chopped, bridge_sigma, dies=DIES):
+    """Share of bits, in percent, that a noiseless enrolment reads differently with CHOP high and CHOP low. With
+    CHOP low each column takes its own copy's Gm offset on top of the residual."""
+    rng = np.random.default_rng(SEED + 1)
+    straight = replace(chopped, loop=replace(chopped.loop, toggles=()), offsets=chopped.offsets + chopped.gm_offsets,
+                       gm_offsets=None)
+    flipped = 0
+    for _ in range(dies):
+        die = draw_die(bridge_sigma, len(chopped.offsets), rng)
+        bits = []
+        for condition in (chopped, straight):
+            inputs, gm_offsets = key_inputs(die, condition)
+            bits.append(convert(inputs, condition.loop, gm_offsets=gm_offsets)[0])
+        flipped += np.count_nonzero(bits[0] != bits[1])
+    return 100 * flipped / (dies * ROWS * COLUMNS)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,18 @@
 offset: input-referred offset and full scale of one readout, and the output of one bridge cell, in one sample
 * The Gm inputs see the bridge cell's own common mode through 600 ohm a side, about what the cell's sense nodes
-* present. Phase A holds zero input and phase B +2 mV, with three periods of reset between them as between rows.
-* offset_post.py counts the DAC pulses from up and dn and reads X1 at both ends of each phase. This charge
-* balance on C1 has no quantization error left, so 12 and 8 periods are enough: on one extracted sample they gave
-* the offset of 16 and 12 periods to 0.2 uV and u_fs to 0.1%.
+* present. Phase A holds zero input and phase B +2 mV, with three and a half periods of reset between them as
+* between rows. offset_post.py counts the DAC pulses from up and dn and reads X1 at both ends of each phase. This
+* charge balance on C1 has no quantization error left, so 8 periods a phase are enough: on one extracted chopped
+* sample, 8 and 12 periods of phase A gave the same offset to 0.1 uV. With CHOP high the offset is the chopped
+* readout's residual. The releases lie 12 periods apart, so the free-running chop divider starts both phases in
+* the same state.
 * EN is high from the operating point on, so the bias is settled without a wake-up transient, and four periods
 * bring the clocked circuits to their steady state before the first release.
-.param n_wake=4 n_a=12 n_gap=3 n_b=8
-.param t_a={n_wake*50n + 1n}
-.param t_a_end={t_a + n_a*50n}
-.param t_b={t_a_end + n_gap*50n}
-.param t_b_end={t_b + n_b*50n}
+.param n_wake=4 n_a=8 n_gap=4 n_b=8
+.param t_a={(n_wake - 0.5)*50n + 1n}
+.param t_a_end={t_a + (n_a + 0.5)*50n}
+.param t_b={t_a_end + (n_gap - 0.5)*50n}
+.param t_b_end={t_b + (n_b + 0.5)*50n}
 .param dv_b=2m
 .include ../levels/readout.spice
 
@@ -34,10 +36,12 @@ vclock clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 ven en_src 0 {vdd}
 ren en_src en_in 200
+vchop chop_src 0 {vdd}
+rchop chop_src chop 200
 
 * INTEGRATOR RESET
-* The selects switch 1 ns after CLK rises, where the logic's reset flip-flop would, so the release follows the
-* lclk edge that the decimator drops.
+* The selects switch 1 ns after a CLK edge, where the logic's reset flip-flops would: the release after a falling
+* edge, half a period before the lclk edge that the decimator drops, and the stop after a rising edge.
 vrst rst_sel 0 pwl(0 {vdd} {t_a} {vdd} {t_a + 100p} 0 {t_a_end} 0 {t_a_end + 100p} {vdd}
 + {t_b} {vdd} {t_b + 100p} 0 {t_b_end} 0 {t_b_end + 100p} {vdd})
 vrstb rstb_sel 0 pwl(0 0 {t_a} 0 {t_a + 100p} {vdd} {t_a_end} {vdd} {t_a_end + 100p} 0
@@ -46,7 +50,7 @@ xdrst vdd vss rst_sel rst row_driver
 xdrstb vdd vss rstb_sel rstb row_driver
 
 * READOUT UNDER TEST
-xro vdd vss ibias clk en_in inp inn top rst rstb up dn lclk lrstb en enb readout
+xro vdd vss ibias clk en_in chop inp inn top rst rstb up dn lclk lrstb en enb readout
 * CK is high while CLK is low, so the comparators evaluate at the operating point, and gmin stepping leaves their
 * latches at the metastable point. Both are held decided to 0 for the operating point, which nodesets did not do.
 .ic v(xro.xcmpu.xa)={vdd} v(xro.xcmpu.xb)=0 v(xro.xcmpd.xa)={vdd} v(xro.xcmpd.xb)=0

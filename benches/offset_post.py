@@ -28,12 +28,15 @@ def conversions(wave, vdd):
     return found
 
 
-def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9), before=1.5e-9):
+def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9)):
     """Sums, input and X1 readings of one conversion.
 
-    X1 is fitted to a line over the first period, once int1 has settled from its reset and before the first
-    comparator edge. Its value at the release is the start error. X1 is read again just before the last counted
-    lclk edge, when the DAC pulse of the last vote but one has ended and the next has not begun.
+    X1 is fitted to a line over the first 20 ns, once int1 has settled from its reset and before the first chop
+    toggle. Its value at the release is the start error. X1 is read again whole periods after the release, at a
+    falling edge plus the release's own delay after its falling edge: once after the first period, which holds the
+    DAC pulse of the dropped vote alone, and once at the last falling edge before the last counted edge, where the
+    DAC pulse of the last vote but one has ended and the next has not begun. The chopped Gm's offset charge there is
+    the same as at the release, because each period holds one toggle at its middle.
     """
     time = wave["time"]
     if not len(votes):
@@ -44,13 +47,17 @@ def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9), before
     slope, x1_start = np.polyfit(time[inside] - start, wave["x1"][inside], 1)
     clock = crossings(time, wave["lclk"], vdd / 2)
     falls = crossings(time, wave["lclk"], vdd / 2, rising=False)
-    last, first = clock[(clock > start) & (clock < stop)][-1], falls[falls > start]
-    if not len(first):
-        raise TraceError(f"no comparator edge after the release at {start * 1e6:.3f} us")
+    last = clock[(clock > start) & (clock < stop)][-1]
+    before, first = falls[falls < start], falls[falls > start]
+    if not len(before) or not len(first):
+        raise TraceError(f"no falling edge on both sides of the release at {start * 1e6:.3f} us")
+    delay = start - before[-1]
+    read = falls[falls < last][-1] + delay
     counts = np.cumsum(votes)
     return {"count": len(votes), "c1": int(counts[-1]), "c2": int(np.cumsum(counts)[-1]),
-            "pulses": first_vote + int(counts[-1]) - int(votes[-1]), "x1_start": x1_start, "slope": slope,
-            "x1_end": value_at(time, wave["x1"], last - before), "span": last - before - start,
+            "pulses": first_vote + int(counts[-1]) - int(votes[-1]), "first_vote": first_vote,
+            "first_step": value_at(time, wave["x1"], first[0] + delay) - x1_start, "x1_start": x1_start,
+            "x1_end": value_at(time, wave["x1"], read), "span": read - start,
             "lag": (start - first[0] + PERIOD) / PERIOD, "dv": mean_between(time, wave["dv"], start, stop) * 1e3}
 
 
@@ -108,15 +115,16 @@ def main():
         sys.exit(f"offset_post: {error}")
 
     # FULL SCALE, X1 STEP AND OFFSET
-    # Phase B differs from phase A by its input alone, so the two give u_fs. The Gm ramps of the two phases then
-    # give b1, which the charge balance needs in turn. Four rounds settle both.
+    # Phase B differs from phase A by its input alone, so the two give u_fs. The X1 steps of the two phases' first
+    # periods, toggle and all, then give b1, which the charge balance needs in turn. Four rounds settle both.
     b1 = loop.b1
     for _ in range(4):
         difference = normalized_input(step, b1) - normalized_input(zero, b1)
         if difference <= 0:
             sys.exit("offset_post: phase B does not read above phase A, so u_fs is unknown")
         full_scale = (step["dv"] - zero["dv"]) / difference
-        b1 = PERIOD * full_scale * (step["slope"] - zero["slope"]) / (step["dv"] - zero["dv"])
+        periods = (step["dv"] - zero["dv"]) / full_scale - step["first_vote"] + zero["first_vote"]
+        b1 = (step["first_step"] - zero["first_step"]) / periods
         if not (0 < full_scale < 100 and 0.01 < b1 < 1):
             sys.exit(f"offset_post: u_fs of {full_scale:.4g} mV and b1 of {b1:.4g} V are not a readout's")
     offset = full_scale * normalized_input(zero, b1) - zero["dv"]

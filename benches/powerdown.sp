@@ -18,6 +18,8 @@ vls vdd_ls 0 {vdd}
 * EN held low behind its driver's resistance; the clock keeps running, as the system's clock may.
 ven en_src 0 0
 ren en_src en_in 200
+vchop chop_src 0 {vdd}
+rchop chop_src chop 200
 vclock clk_src 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 * The logic is behind its header, so its outputs to the row and reset drivers sit low.
@@ -25,9 +27,11 @@ vsel sel_off 0 0
 
 * READOUT, BLOCK BY BLOCK
 xbias vdd_bias vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
-xclk vdd_clk vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb clock_gen
+xclk vdd_clk vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd_src vss top icol en enb column_source
-xgm vdd_gm vss spl snl sump sumn igm vcm en enb gm_fc
+xchi vss spl snl gip gin ch1 ch2 chopper w=4u l=0.13u
+xgm vdd_gm vss gip gin gop gon igm vcm en enb gm_fc
+xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u
 xint1 vdd_int1 vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
 xint2 vdd_int2 vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
 xcmpu vdd_cmp vss ck x2p x2n x1p x1n vqh vql up upb en strongarm

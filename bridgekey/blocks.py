@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from bridgekey.model import Loop, Noise, PERIOD
-from bridgekey.trace import TraceError, crossings, value_at
+from bridgekey.trace import TraceError, crossings, mean_between, value_at
 
 
 # NOISE
@@ -70,7 +70,8 @@ def fit_noise(frequency, density, low=10.0, high=10e6):
 def loop_figures(wave, vdd, before=1.5e-9):
     """Loop figures from the opened loop: quiet periods give the Gm's ramp, pulse periods the DAC's step, int2's
     steps its gain, the release its start error and first period, the staircases the comparator thresholds."""
-    for name in ("time", "clk", "rstb", "up", "dn", "x1", "x2", "dv", "staira", "stairb", "q2a", "q1a", "q2b", "q1b"):
+    for name in ("time", "clk", "rstb", "up", "dn", "x1", "x2", "dv", "ch1", "ch2", "staira", "stairb", "q2a", "q1a",
+                 "q2b", "q1b"):
         if name not in wave:
             raise TraceError(f"vector {name} missing")
     time, half = wave["time"], vdd / 2
@@ -80,7 +81,9 @@ def loop_figures(wave, vdd, before=1.5e-9):
     if not len(releases):
         raise TraceError("the integrators are never released")
     release = releases[0]
-    reads = rises[rises > release + 10e-9] - before
+    if not len(falls[falls > release]):
+        raise TraceError("no falling edge after the release")
+    reads = rises[rises > falls[falls > release][0]] - before
     if len(reads) < 6:
         raise TraceError(f"{len(reads)} periods after the release, at least 6 needed")
     x1 = value_at(time, wave["x1"], reads)
@@ -127,15 +130,37 @@ def loop_figures(wave, vdd, before=1.5e-9):
         raise TraceError("too few points to fit X1 after the release")
     x1_start = float(np.polyval(np.polyfit(time[inside] - release, wave["x1"][inside], 1), 0.0))
 
+    # CHOP PHASE
+    toggles = (chop_phase(time, wave["ch1"], wave["ch2"], falls[falls > release], half),)
+
     # COMPARATOR THRESHOLDS
     x2_threshold = staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, half)
     x1_threshold = staircase_threshold(wave, (("staira", "q1a"), ("stairb", "q1b")), rises, falls, half)
     loop = Loop(ufs=float(ufs), b1=b1, a2=a2, k=x2_threshold / x1_threshold, vq_up=x2_threshold,
-                vq_dn=x2_threshold, first=float(first), x1_start=x1_start)
+                vq_dn=x2_threshold, first=float(first), x1_start=x1_start, toggles=toggles)
     if not (0 < loop.ufs < 0.1 and 0.01 < loop.b1 < 1 and 0.05 < loop.a2 < 2 and 0.2 < loop.k < 5
             and 0 < loop.first <= 1):
         raise TraceError(f"loop figures out of any readout's range: {loop}")
     return loop, offset, x1, x2
+
+
+def chop_phase(time, straight, crossed, falls, half, spread=0.02):
+    """Chop toggle in periods after the preceding falling edge: each toggle is taken halfway between the edge of
+    the phase that opens and that of the phase that closes."""
+    edges = [np.sort(np.concatenate((crossings(time, phase, half), crossings(time, phase, half, rising=False))))
+             for phase in (straight, crossed)]
+    if min(len(edge) for edge in edges) < 2 or len(falls) < 2:
+        raise TraceError("the chop phases do not toggle after the release")
+    phases = []
+    for edge in edges[0][edges[0] > falls[0]]:
+        partner = edges[1][np.argmin(np.abs(edges[1] - edge))]
+        toggle = (edge + partner) / 2
+        before = falls[falls <= toggle]
+        if abs(partner - edge) < 0.1 * PERIOD and len(before):
+            phases.append((toggle - before[-1]) / PERIOD)
+    if len(phases) < 2 or np.ptp(phases) > spread:
+        raise TraceError(f"the chop toggles are irregular: {np.round(phases, 3).tolist()} periods after the fall")
+    return float(np.mean(phases))
 
 
 def staircase_threshold(wave, staircases, rises, falls, half, band=4e-3):
@@ -177,3 +202,33 @@ def offset_nulls(table, step=1e-3):
     if np.any(gm == 0) or np.any(np.sign(gm) != np.sign(gm[0])):
         raise TraceError("a copy's output does not follow its input")
     return -low / gm, gm
+
+
+def chopped_offsets(time, phase, charges, half, start, halves=2):
+    """Residual and own offset currents of chopped copies, from the charge each has delivered (one row a copy)
+    over `halves` chop half-periods after start: the mean current over all of them, and half the difference
+    between the mean currents while the straight phase is high and while it is low."""
+    edges = np.sort(np.concatenate((crossings(time, phase, half), crossings(time, phase, half, rising=False))))
+    edges = edges[edges > start]
+    if len(edges) < halves + 1 or halves % 2:
+        raise TraceError(f"{len(edges)} chop edges after {start * 1e9:g} ns, {halves + 1} needed for {halves} halves")
+    charges = np.atleast_2d(charges)
+    straight = value_at(time, phase, (edges[0] + edges[1]) / 2) > half
+    signs = np.where(np.arange(halves) % 2 == 0, 1, -1) * (1 if straight else -1)
+    at = np.array([value_at(time, charge, edges[:halves + 1]) for charge in charges])
+    means = np.diff(at, axis=1) / np.diff(edges[:halves + 1])
+    residual = (at[:, -1] - at[:, 0]) / (edges[halves] - edges[0])
+    own = np.mean(means * signs, axis=1)
+    return residual, own
+
+
+# AGREEMENT
+def vote_gap(model_votes, transistor_votes):
+    """Largest difference between the model's and the transistors' running sum of decisions, up to the
+    transistors' stop. A decision taken one period apart costs one count, and a wrong sign grows the gap."""
+    transistor_votes = np.asarray(transistor_votes, dtype=int)
+    model_votes = np.asarray(model_votes, dtype=int)
+    periods = len(transistor_votes)
+    if not periods or len(model_votes) < periods or np.any(np.abs(np.concatenate((model_votes, transistor_votes))) > 1):
+        raise TraceError(f"cannot compare {len(model_votes)} model decisions with {periods} of the transistors")
+    return int(np.max(np.abs(np.cumsum(model_votes[:periods]) - np.cumsum(transistor_votes))))

@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from bridgekey.loop import Chop, chop_weights
+
 PERIOD = 50e-9
 COLUMNS = 16
 ROWS = 20
@@ -36,6 +38,7 @@ class Loop:
     vq_dn: float = 0.025     # DN decides below -vq_dn
     first: float = 1.0       # share of a period that the Gm integrates before the first decision
     x1_start: float = 0.0    # X1 at the release
+    toggles: tuple = ()      # chop toggles within a period, in periods after the fall; () for CHOP low
 
 
 @dataclass(frozen=True)
@@ -55,7 +58,9 @@ class Condition:
     loop: Loop = Loop()
     noise: Noise = Noise()
     bridge_scale: float = 1.0                                  # bridge voltage against that at enrolment
+    bridge_drift: float = 0.0                                  # rms change of a cell's dV against enrolment, V
     offsets: np.ndarray = field(default_factory=lambda: np.zeros(1))   # readout offset of each copy, V
+    gm_offsets: np.ndarray = None   # the chopped Gm's own offset of each copy, V, which the chopper moves
 
 
 # FLICKER AS DECADE PROCESSES
@@ -91,12 +96,16 @@ class InputNoise:
 
 
 # CONVERSION
-def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=False):
+def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=False, gm_offsets=None):
     """Bits and periods to decision for an array of input voltages (dV plus the readout offset).
 
     Period n: the Gm adds b1 (u + e[n]) to X1 with u = input / u_fs, over a share `first` of the period in the
     first one; the DAC pulse of v[n-1] takes b1 v[n-1] away; the comparators see y = X2 + k X1; int2 then adds
     a2 X1. The decimator keeps c1 = sum v and c2 = sum c1 and stops as the RTL does.
+
+    With the Gm chopped, its own offset (gm_offsets, V) adds b1 w[n] offset / u_fs, where w[n] is the integral of
+    the chop sign over the period. The chop sign at the release is drawn for each conversion when a generator is
+    given, because the divide-by-two runs freely, and is +1 otherwise.
     """
     inputs = np.asarray(inputs, dtype=float)
     shape = inputs.shape
@@ -108,6 +117,14 @@ def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=Fa
 
     index = np.arange(count)
     u = inputs.reshape(-1).copy()
+    chopped = np.zeros(count)
+    weights = np.zeros(rule.limit)
+    if gm_offsets is not None:
+        if not loop.toggles:
+            raise ValueError("Gm offsets are given apart from the input only when the Gm is chopped")
+        signs = rng.choice((-1, 1), count) if rng is not None else np.ones(count)
+        chopped = np.broadcast_to(gm_offsets, shape).reshape(-1) * signs
+        weights = chop_weights(rule.limit, Chop(toggles=loop.toggles, release=1 - loop.first))
     x1 = np.full(count, loop.x1_start)
     x2 = np.zeros(count)
     previous = np.zeros(count, dtype=int)
@@ -121,7 +138,7 @@ def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=Fa
     for n in range(rule.limit):
         share = loop.first if n == 0 else 1.0
         error = errors.draw(index, share) if noisy else 0.0
-        x1 += loop.b1 * (share * (u + error) / loop.ufs - previous)
+        x1 += loop.b1 * ((share * (u + error) + weights[n] * chopped) / loop.ufs - previous)
         y = x2 + loop.k * x1
         vote = np.where(y > loop.vq_up, 1, np.where(y < -loop.vq_dn, -1, 0))
         x2 += loop.a2 * x1
@@ -144,8 +161,8 @@ def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=Fa
         going = ~stopped
         if not going.any():
             break
-        index, u, x1, x2, previous, c1, c2, streak = (
-            array[going] for array in (index, u, x1, x2, previous, c1, c2, streak))
+        index, u, chopped, x1, x2, previous, c1, c2, streak = (
+            array[going] for array in (index, u, chopped, x1, x2, previous, c1, c2, streak))
 
     result = bits.reshape(shape), periods.reshape(shape)
     return result + (votes,) if record else result
@@ -156,27 +173,38 @@ def convert(inputs, loop=Loop(), rule=Rule(), noise=Noise(), rng=None, record=Fa
 class Die:
     columns: np.ndarray       # index of each column's offset copy
     cells: np.ndarray         # bridge outputs at enrolment, ROWS x COLUMNS, V
+    drifts: np.ndarray        # each cell's own drift, in units of the condition's bridge_drift
 
 
 def draw_die(bridge_sigma, copies, rng):
-    return Die(rng.choice(copies, COLUMNS, replace=False), rng.standard_normal((ROWS, COLUMNS)) * bridge_sigma)
+    return Die(rng.choice(copies, COLUMNS, replace=False), rng.standard_normal((ROWS, COLUMNS)) * bridge_sigma,
+               rng.standard_normal((ROWS, COLUMNS)))
 
 
 def key_inputs(die, condition):
     """Input of each cell at one condition: its bridge output scaled with the bridge voltage, plus its
-    column's readout offset there."""
-    return die.cells * condition.bridge_scale + condition.offsets[die.columns][None, :]
+    column's readout offset there, and the chopped Gm's own offset of each column (None when unchopped). A cell's
+    own drift keeps its direction at every condition."""
+    inputs = (die.cells * condition.bridge_scale + die.drifts * condition.bridge_drift
+              + condition.offsets[die.columns][None, :])
+    if condition.gm_offsets is None:
+        return inputs, None
+    return inputs, np.broadcast_to(condition.gm_offsets[die.columns][None, :], inputs.shape)
 
 
 def unstable_share(die, enrolment, evaluations, rng, repeats=100, rule=Rule()):
     """Share of the die's bits that differ from their enrolled value in any of `repeats` evaluations at each
     of the evaluation conditions, and the periods of the enrolment and of every evaluation."""
-    enrolled, used = convert(key_inputs(die, enrolment), enrolment.loop, rule, enrolment.noise, rng)
+    inputs, gm_offsets = key_inputs(die, enrolment)
+    enrolled, used = convert(inputs, enrolment.loop, rule, enrolment.noise, rng, gm_offsets=gm_offsets)
     unstable = np.zeros(enrolled.shape, dtype=bool)
     periods = [used]
     for condition in evaluations:
-        inputs = np.broadcast_to(key_inputs(die, condition), (repeats,) + enrolled.shape)
-        bits, used = convert(inputs, condition.loop, rule, condition.noise, rng)
+        inputs, gm_offsets = key_inputs(die, condition)
+        inputs = np.broadcast_to(inputs, (repeats,) + enrolled.shape)
+        if gm_offsets is not None:
+            gm_offsets = np.broadcast_to(gm_offsets, inputs.shape)
+        bits, used = convert(inputs, condition.loop, rule, condition.noise, rng, gm_offsets=gm_offsets)
         unstable |= np.any(bits != enrolled[None], axis=0)
         periods.append(used)
     return unstable.mean(), periods

@@ -58,7 +58,10 @@ def vote(wave, when, half):
 
 
 def windows(wave, vdd):
-    """(release, stop, clock edges between them) of every conversion that ends within the trace."""
+    """(release, stop, counted clock edges) of every conversion that ends within the trace.
+
+    The integrators are released at a falling edge, and the decimator drops the rising edge that follows, so the
+    counted edges are those after it, up to the stop."""
     time, half = wave["time"], vdd / 2
     clock = crossings(time, wave["lclk"], half)
     stops = crossings(time, wave["rst"], half, rising=True)
@@ -66,7 +69,7 @@ def windows(wave, vdd):
         later = stops[stops > start]
         if not len(later):
             return
-        yield start, later[0], clock[(clock > start) & (clock < later[0])]
+        yield start, later[0], clock[(clock > start) & (clock < later[0])][1:]
 
 
 @dataclass
@@ -78,6 +81,7 @@ class Conversion:
     bit: int            # key bit read after the stop
     dv: float           # mean bridge output during the conversion, volts
     double_sum: int     # c2 recomputed from the comparator outputs
+    votes: tuple = ()   # v at each counted edge
 
 
 def conversions(wave, vdd, rows, settle=5e-9):
@@ -97,9 +101,11 @@ def conversions(wave, vdd, rows, settle=5e-9):
             raise TraceError(f"conversion at {start * 1e6:.3f} us has {len(selected)} rows selected")
         row = selected[0]
         first, second = 0, 0
-        for decision in (vote(wave, edge, half) for edge in edges):
+        votes = tuple(vote(wave, edge, half) for edge in edges)
+        for decision in votes:
             first += decision
             second += first
         bit = int(value_at(time, wave[f"key{row}"], min(stop + settle, time[-1])) > half)
-        found.append(Conversion(row, start, stop, len(edges), bit, mean_between(time, wave["dv"], start, stop), second))
+        found.append(Conversion(row, start, stop, len(edges), bit, mean_between(time, wave["dv"], start, stop), second,
+                                votes))
     return found

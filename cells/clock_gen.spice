@@ -1,4 +1,4 @@
-.subckt clock_gen vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb
+.subckt clock_gen vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2
 * ENABLE BUFFERS
 xpeni en_in_b en_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; drives only the two en buffer gates
 xneni en_in_b en_in vss vss sg13_lv_nmos w=0.3u l=0.13u       ; small, off in power-down
@@ -90,4 +90,95 @@ xnl2 lclk_b lclk_a vss vss sg13_lv_nmos w=0.5u l=0.13u        ; small, off in po
 xpl3 lclk_stack lclk_b vdd vdd sg13_lv_pmos w=3u l=0.18u      ; pair in series, drives the clock tree input
 xpl32 lclk lclk_b lclk_stack vdd sg13_lv_pmos w=3u l=0.18u    ; off in power-down, 0.18 um long and stacked for leakage
 xnl3 lclk lclk_b vss vss sg13_lv_nmos w=1u l=0.13u            ; holds lclk low while the logic is off
+
+* CHOP MODE LATCH
+* Transparent while en is low, so CHOP is taken at the EN rise and held while the readout runs.
+xpmi mode_in_stack chop vdd vdd sg13_lv_pmos w=0.5u l=0.18u      ; clocked input inverter, 0.18 um for leakage
+xpmi2 mode_n en mode_in_stack vdd sg13_lv_pmos w=0.5u l=0.18u    ; on in power-down
+xnmi2 mode_n enb mode_in_nstack vss sg13_lv_nmos w=0.3u l=0.13u  ; on in power-down
+xnmi mode_in_nstack chop vss vss sg13_lv_nmos w=0.3u l=0.13u     ; small, drives one inverter
+xpmo mode mode_n vdd vdd sg13_lv_pmos w=0.5u l=0.18u             ; 0.18 um for leakage
+xnmo mode mode_n vss vss sg13_lv_nmos w=0.3u l=0.13u             ; small, drives the run gate and the keeper
+xpmk mode_k_stack mode vdd vdd sg13_lv_pmos w=0.3u l=0.18u       ; keeper, off in power-down
+xpmk2 mode_n enb mode_k_stack vdd sg13_lv_pmos w=0.3u l=0.18u    ; keeper, on while en is high
+xnmk2 mode_n en mode_k_nstack vss sg13_lv_nmos w=0.3u l=0.13u    ; keeper, on while en is high
+xnmk mode_k_nstack mode vss vss sg13_lv_nmos w=0.3u l=0.13u      ; keeper, off in power-down
+
+* RUN GATE
+xprn run_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; run_b = NAND(en, mode), on in power-down
+xprm run_b mode vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; no voltage across it in power-down
+xnrn run_b en run_stack vss sg13_lv_nmos w=0.5u l=0.13u          ; off in power-down, stacked for leakage
+xnrm run_stack mode vss vss sg13_lv_nmos w=0.5u l=0.13u          ; series pair, three small gates of load
+xpru run run_b vdd vdd sg13_lv_pmos w=0.5u l=0.18u               ; off in power-down, 0.18 um for leakage
+xnru run run_b vss vss sg13_lv_nmos w=0.3u l=0.13u               ; small, two keeper gates of load
+
+* DIVIDER CLOCK
+* clock_d is the local inverse of clock_n, so the divider rests in its CLK-low state in power-down.
+xpdc clock_d clock_n vdd vdd sg13_lv_pmos w=1u l=0.18u           ; off in power-down, 0.18 um for leakage
+xndc clock_d clock_n vss vss sg13_lv_nmos w=0.8u l=0.13u         ; four clocked gates, 0.1 ns behind clock_n at ss_cold
+
+* DIVIDE BY TWO
+* Built from clocked gates, not transmission gates. A skew between clock_n and clock_d then opens only the
+* pull-ups, or only the pull-downs, of both stages at once, and no toggle can pass through both. The master
+* and the slave's keeper take run, so the divider rests with q low (ch1) in power-down and with chopping off.
+xpdm master_stack run_b vdd vdd sg13_lv_pmos w=0.5u l=0.18u      ; master = NOR(q, run_b), clocked, 0.18 um for leakage
+xpdm2 master_qstack q master_stack vdd sg13_lv_pmos w=0.5u l=0.18u  ; three in series, the master has half a period
+xpdm3 master clock_d master_qstack vdd sg13_lv_pmos w=0.5u l=0.18u  ; clock device next to the output
+xndm3 master clock_n master_nstack vss sg13_lv_nmos w=0.3u l=0.13u  ; clock device next to the output
+xndm master_nstack q vss vss sg13_lv_nmos w=0.3u l=0.13u         ; small, the master has half a period
+xndm2 master_nstack run_b vss vss sg13_lv_nmos w=0.3u l=0.13u    ; holds the master low in reset
+xpmb master_b master vdd vdd sg13_lv_pmos w=0.5u l=0.18u         ; 0.18 um for leakage
+xnmb master_b master vss vss sg13_lv_nmos w=0.3u l=0.13u         ; small, off in power-down
+xpmh master_h_stack master_b vdd vdd sg13_lv_pmos w=0.3u l=0.18u    ; master keeper, while CLK is high
+xpmh2 master clock_n master_h_stack vdd sg13_lv_pmos w=0.3u l=0.18u ; master keeper, off in power-down
+xnmh2 master clock_d master_h_nstack vss sg13_lv_nmos w=0.3u l=0.13u   ; master keeper, off in power-down
+xnmh master_h_nstack master_b vss vss sg13_lv_nmos w=0.3u l=0.13u   ; master keeper
+xpds slave_stack master vdd vdd sg13_lv_pmos w=2u l=0.13u        ; slave, opens at the clock_n fall for an early toggle
+xpds2 slave clock_n slave_stack vdd sg13_lv_pmos w=2u l=0.13u    ; clock device next to the output
+xnds2 slave clock_d slave_nstack vss sg13_lv_nmos w=1u l=0.13u   ; clock device next to the output, off in power-down
+xnds slave_nstack master vss vss sg13_lv_nmos w=1u l=0.13u       ; about 10 fF of slave in 0.1 ns
+xpsh slave_h_pstack q vdd vdd sg13_lv_pmos w=0.5u l=0.18u        ; slave keeper = NAND(q, run) while CLK is low
+xpsh2 slave_h_pstack run vdd vdd sg13_lv_pmos w=0.5u l=0.18u     ; sets the slave, and so q low, in reset
+xpsh3 slave clock_d slave_h_pstack vdd sg13_lv_pmos w=0.5u l=0.18u  ; clock device next to the output
+xnsh3 slave clock_n slave_h_stack vss sg13_lv_nmos w=0.3u l=0.13u   ; clock device next to the output
+xnsh slave_h_stack q slave_h_rstack vss sg13_lv_nmos w=0.3u l=0.13u ; keeper, off in power-down
+xnsh2 slave_h_rstack run vss vss sg13_lv_nmos w=0.3u l=0.13u     ; keeper, off in power-down
+xpq q slave vdd vdd sg13_lv_pmos w=0.5u l=0.18u                  ; q rises off the critical path, 0.18 um for leakage
+xnq q slave vss vss sg13_lv_nmos w=0.5u l=0.13u                  ; ends ch2 quickly
+
+* CHOP PHASE GATES
+* Each phase waits for the other's enb-gated inverse, so the switch sets break before they make. The en
+* devices put two off devices in each pull-down in power-down.
+xpcg1 ch1_b slave vdd vdd sg13_lv_pmos w=2u l=0.13u              ; ch1 follows the slave, ends ch1 quickly
+xpcg12 ch1_b ch2_off vdd vdd sg13_lv_pmos w=1u l=0.13u           ; on in power-down
+xpcg13 ch1_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; on in power-down
+xncg1 ch1_b slave ch1_b_stack vss sg13_lv_nmos w=1.5u l=0.13u    ; three in series, the driver gate in 0.2 ns at ss_cold
+xncg12 ch1_b_stack ch2_off ch1_b_estack vss sg13_lv_nmos w=1.5u l=0.13u   ; off in power-down
+xncg13 ch1_b_estack en vss vss sg13_lv_nmos w=1.5u l=0.13u       ; off in power-down
+xpcg2 ch2_b q vdd vdd sg13_lv_pmos w=2u l=0.13u                  ; ch2 follows q, as for ch1
+xpcg22 ch2_b ch1_off vdd vdd sg13_lv_pmos w=1u l=0.13u           ; as for ch1
+xpcg23 ch2_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; as for ch1
+xncg2 ch2_b q ch2_b_stack vss sg13_lv_nmos w=1.5u l=0.13u        ; as for ch1
+xncg22 ch2_b_stack ch1_off ch2_b_estack vss sg13_lv_nmos w=1.5u l=0.13u   ; as for ch1
+xncg23 ch2_b_estack en vss vss sg13_lv_nmos w=1.5u l=0.13u       ; as for ch1
+
+* CHOP DRIVERS
+* One enb header serves both pull-ups, since the phases never rise together. It is on whenever en is high,
+* so the phase gates drive only the inner devices.
+xpchh ch_pstack enb vdd vdd sg13_lv_pmos w=8u l=0.18u            ; off in power-down, 0.18 um long and stacked for leakage
+xpch1 ch1 ch1_b ch_pstack vdd sg13_lv_pmos w=8u l=0.18u          ; pair in series, both choppers and wire in 0.3 ns at ss_cold
+xnch1 ch1 ch1_b vss vss sg13_lv_nmos w=3u l=0.13u                ; falls faster than the other phase rises
+xpch2 ch2 ch2_b ch_pstack vdd sg13_lv_pmos w=8u l=0.18u          ; as for ch1
+xnch2 ch2 ch2_b vss vss sg13_lv_nmos w=3u l=0.13u                ; as for ch1
+
+* CHOP FEEDBACK
+* The weak rise of each inverse sets most of the gap, 0.25 ns at ff_hot and 0.6 ns at ss_cold.
+xpo1 ch1_off_stack enb vdd vdd sg13_lv_pmos w=0.5u l=0.18u       ; ch1_off = NOR(ch1, enb), off in power-down
+xpo12 ch1_off ch1 ch1_off_stack vdd sg13_lv_pmos w=0.5u l=0.18u  ; weak, in series with the enb device
+xno1 ch1_off ch1 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; blocks ch2 at once when ch1 rises
+xno12 ch1_off enb vss vss sg13_lv_nmos w=0.3u l=0.13u            ; holds ch2 off in power-down
+xpo2 ch2_off_stack enb vdd vdd sg13_lv_pmos w=0.5u l=0.18u       ; as for ch1
+xpo22 ch2_off ch2 ch2_off_stack vdd sg13_lv_pmos w=0.5u l=0.18u  ; as for ch1
+xno2 ch2_off ch2 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; as for ch1
+xno22 ch2_off enb vss vss sg13_lv_nmos w=0.3u l=0.13u            ; as for ch1
 .ends clock_gen

@@ -31,6 +31,50 @@ S = 4 equal nonzero decisions. The longest run of decisions against the sign of 
 -1.5 to +1.5 u_fs, including X1 starting 30 mV off after a reset, so S = 4 leaves three periods of margin. With
 these constants the behavioural loop decides a 0.5 mV cell in 9 periods and a 2 mV cell in 4.
 
+Chop timing
+-----------
+
+The Gm is chopped by one chopper at its gates and one at its outputs, so its offset and flicker noise reach int1
+as a square wave, while the input passes both choppers with its sign kept. The offset's charge on X1 is then a
+triangle, and what matters is its value at the instant where int2 samples X1 and the comparators fire. In this
+circuit that is one instant, the CLK fall: ``ck`` is the inverse of CLK, so the StrongARMs evaluate when CLK falls,
+and int2's sampling phase p1 ends there too.
+
+Over a period from one fall to the next, a toggle at phase theta leaves a net offset charge proportional to
+2 theta - 1, and the first period, from a release at phase epsilon, leaves 2 theta - 1 - epsilon. A toggle once a
+period at the rise (theta = 0.5) cancels the offset charge of every whole period, and a release at the fall
+(epsilon = 0) makes the triangle zero at every sample. This is the timing we built:
+
+- clock_gen divides CLK by two and toggles the choppers at every rising edge, so the duty of CLK does not enter.
+- The decimator's reset output is released from a falling-edge flip-flop, half a period before the rising edge at
+  which the decimator starts counting. The decision taken at the release is the one the decimator drops, and the
+  first counted decision sees a whole period of integration.
+
+``python3 -m tools.loop_constants`` runs the behavioural loop (``bridgekey/loop.py``) with the Gm's offset passed
+through the chop sign and prints the input at which the bit turns, for Gm offsets of 0, +-1 sigma and +-3 sigma
+(sigma 0.47 mV). On this revision, as a shift against the offset-free loop:
+
+=============================================== =============== =============== =================
+Chop timing                                     +-1 sigma       +-3 sigma       Cells at +3 sigma
+=============================================== =============== =============== =================
+Once a period at the rise, release at the fall  0 uV            0 uV            9, 9, 4, 4
+The same, release 1.5 ns late                   +0.3, -0.2 uV   +0.7, -0.6 uV   9, 9, 4, 4
+The same, toggle 1.5 ns late                    -0.2, +0.3 uV   -0.6, +0.7 uV   9, 9, 4, 4
+Once a period at the rise, release at the rise  +3.7, -3.6 uV   +11.0, -10.9 uV 11, 8, 5, 4
+Once a period at the fall, release at the fall  +3.6, -3.5 uV   +10.3, -10.7 uV 11, 8, 5, 4
+Once a period at the fall, release at the rise  +0.1, 0 uV      +0.1, +0.1 uV   10, 10, 5, 5
+Both edges, release at the rise                 +3.7, -3.6 uV   +11.0, -10.9 uV 11, 8, 5, 4
+Both edges at 52% CLK duty, release at the fall +18.8, -18.8 uV +56.4, -56.4 uV 10, 9, 4, 4
+=============================================== =============== =============== =================
+
+The last column gives the periods of +0.5, -0.5, +2 and -2 mV cells with a +3 sigma Gm offset; the offset-free
+loop gives 9, 9, 4 and 4. The chosen timing leaves them unchanged, and so does a release or toggle 1.5 ns off,
+which is about the delay of the logic's reset path. A toggle at the fall with a release at the rise also cancels
+on average, but the sampled offset charge then alternates by a whole period's worth, which costs a period on small
+cells and doubles the X2 swing. With a +3 sigma offset the chosen timing gives X1 up to 95 mV and X2 up to 225 mV at
+the samples over -0.9 to +0.9 u_fs, against 100 mV and 230 mV without chopping; between samples X1 carries in
+addition the offset's own triangle, half a period of it, 18 mV at +3 sigma. T, S and the stop rule are unchanged.
+
 Simulation rate
 ---------------
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
 by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
-and a review of the first cut, which ran the benches, added F1 to F6. Each row gives the failing case, its severity,
+and a review of the first cut, which ran the benches, added F1 to F6. The review of the built macro and of the
+chopped Gm's plan added M1 to M4, N1, P3, P4 and P5. Each row gives the failing case, its severity,
 the fix (or the reason for none), and the test or run that covers it. "Open" would mean that the covering run is not
 part of the project yet, and no row is open now. Figures in the table come from ngspice runs of the schematics,
 except where a row names the extracted layout of gm_fc and int1.
@@ -157,3 +158,61 @@ except where a row names the extracted layout of gm_fc and int1.
      - It is the chance of the first 30 seeds. The ratio is also given with its confidence interval from 120 loop
        samples and 300 bridge cells.
      - ``make mismatch`` (design notes).
+   * - M1
+     - The 2 mV agreement row can hardly fail: +-20% on u_fs or b1, a2 halved or doubled, k = 0.8 or Vq +30% all
+       still give 5 or 6 periods.
+     - Serious
+     - The row stays. The model bench's transistor cut converts a +0.05 mV cell after the 2 mV cell, and two project
+       rows compare model and transistors on its periods (model_agreement_small, at most 4) and on the running sum
+       of the decisions of both cells (model_votes, at most 2 counts apart).
+     - ``model`` bench at every corner.
+   * - M2
+     - The unstable-bit row is the mean of the dies, while 29 to 36% of the dies had 10 or more unstable bits.
+     - Serious
+     - The model bench prints the mean, the 90th-percentile die, the worst die and the share of dies with 10 or more
+       unstable bits, for CHOP high and CHOP low. The project row dies_over_3pct holds that share to at most 5% with
+       CHOP high, and unstable_bits_chopped holds the mean to at most 1%.
+     - ``model`` bench at every corner.
+   * - M3
+     - The bridge copies ran at enrolment only, and the kit's rppd mismatch does not vary the temperature
+       coefficient.
+     - Minor
+     - The 160 bridge copies run at the five conditions, and each cell drifts in the model by the copies' rms change
+       of dV there. The datasheet states that the bridge's own drift is a lower bound.
+     - ``model`` bench (bridge_drift figures); datasheet.
+   * - M4
+     - The loop deck ran at one condition and the other four reused its figures without saying so.
+     - Minor
+     - The model bench prints, and writes into its record, which loop figures it copies from the corner's own
+       condition (b1, a2, k, Vq, the first period, the X1 start error and the chop phase); u_fs follows the Gm
+       copies' transconductance at each condition.
+     - ``model`` bench log and ``model.json``.
+   * - N1
+     - On a fresh clone ``make`` stopped at once: the column target built the logic but not the layout. So did
+       column-wait, mismatch and crossings.
+     - Minor
+     - Every target that simulates gm_fc and int1 depends on ``layout``.
+     - ``tests/test_make_targets.py``: a dry run of each such target must draw before it simulates, and a copy of
+       the Makefile without the dependency must be caught.
+   * - P3
+     - The output chopper's injection goes straight onto C1, and the Gm's output capacitance, swapped each toggle,
+       turns int1's offset into a residual current.
+     - Serious
+     - One toggle a period, matched NMOS switches in crossed pairs, so that each node sees one switch open and its
+       equal close at every toggle.
+     - ``offset`` bench (the chopped readout's residual, 30 samples), ``chopper`` bench (residual charge per
+       toggle), ``model`` bench (residual and its drift at the four limits from 24 chopped Gm copies).
+   * - P4
+     - A toggle at both edges ties the residual to CLK's duty, and an unphased toggle leaves the offset charge
+       nonzero at int2's sampling instant: 3.5 uV per sigma of Gm offset.
+     - Serious
+     - A divide-by-two toggles the choppers at every rising edge, and the integrators are released from a
+       falling-edge flip-flop, so the offset charge is zero at every sample.
+     - ``python3 -m tools.loop_constants`` (design notes), ``tests/test_loop.py``, the RTL bench's check that every
+       release comes at a falling edge, and the model bench's chop_phase.
+   * - P5
+     - Chop edges shorten the time step, and column_word was the critical path of CI.
+     - Serious
+     - A chopped cut of the column was timed before the other benches were rerun (design notes), and the offset
+       bench converts 8 periods a phase instead of 12.
+     - CI wall time printed by ``.ci/run``; bench times in the README.

@@ -43,9 +43,12 @@ set_input_delay {*}$outside -clock_fall -min 0 $comparator_inputs
 set_input_delay {*}$outside -max 10 $system_inputs
 set_input_delay {*}$outside -min 0 $system_inputs
 
-# Rows and integrator resets must settle 5 ns before the falling edge, when int2 samples and the comparators fire.
-set_output_delay {*}$outside -max 30 $analog_outputs
+# Rows must settle 5 ns before the falling edge, when int2 samples and the comparators fire.
+set_output_delay {*}$outside -max 30 [get_ports {row[*]}]
 set_output_delay {*}$outside -min 0 $analog_outputs
+
+# The integrator resets are released from a falling-edge flip-flop and must reach the reset switches within 10 ns.
+set_output_delay {*}$outside -max 15 [get_ports {int_rst[*]}]
 
 set_output_delay {*}$outside -max 10 $system_outputs
 set_output_delay {*}$outside -min 0 $system_outputs

@@ -1,5 +1,5 @@
-.subckt column vdd vss vddr ibias clk en_in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 rst_in rstb_in up dn lclk lrstb en enb spl snl top dl0=0 dl1=0 dl2=0 dl3=0 dl4=0 dl5=0 dl6=0 dl7=0 dl8=0 dl9=0 dl10=0 dl11=0 dl12=0 dl13=0 dl14=0 dl15=0 dl16=0 dl17=0 dl18=0 dl19=0
-xro vdd vss ibias clk en_in spl snl top rst rstb up dn lclk lrstb en enb readout
+.subckt column vdd vss vddr ibias clk en_in chop sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 rst_in rstb_in up dn lclk lrstb en enb spl snl top dl0=0 dl1=0 dl2=0 dl3=0 dl4=0 dl5=0 dl6=0 dl7=0 dl8=0 dl9=0 dl10=0 dl11=0 dl12=0 dl13=0 dl14=0 dl15=0 dl16=0 dl17=0 dl18=0 dl19=0
+xro vdd vss ibias clk en_in chop spl snl top rst rstb up dn lclk lrstb en enb readout
 
 * INTEGRATOR RESET DRIVERS
 xdrst vdd vss rst_in rst row_driver

@@ -1,8 +1,10 @@
-.subckt readout vdd vss ibias clk en_in spl snl top rst rstb up dn lclk lrstb en enb
+.subckt readout vdd vss ibias clk en_in chop spl snl top rst rstb up dn lclk lrstb en enb
 xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
-xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb clock_gen
+xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd vss top icol en enb column_source
-xgm vdd vss spl snl sump sumn igm vcm en enb gm_fc
+xchi vss spl snl gip gin ch1 ch2 chopper w=4u l=0.13u   ; 340 ohm at ss_cold and 0.19 V, a tenth of the input's noise resistance
+xgm vdd vss gip gin gop gon igm vcm en enb gm_fc
+xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u   ; 0.3 um for its threshold at 0.55 V, 8 kohm at ss_cold settles 50 fF in 0.4 ns
 xint1 vdd vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
 xint2 vdd vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
 xcmpu vdd vss ck x2p x2n x1p x1n vqh vql up upb en strongarm
@@ -15,6 +17,12 @@ xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
 * comparators are estimated here.
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
+cw_gip gip vss 5f
+cw_gin gin vss 5f
+cw_gop gop vss 5f
+cw_gon gon vss 5f
+cw_ch1 ch1 vss 40f
+cw_ch2 ch2 vss 40f
 cw_x1p x1p vss 10f
 cw_x1n x1n vss 10f
 cw_x2p x2p vss 20f

@@ -15,7 +15,8 @@ module bridgekey_decim #(
   input  logic dn,
   output logic stop,
   output logic decision,
-  output logic int_rst
+  output logic idle,      // not converting, as the posedge logic sees it
+  output logic int_rst    // integrator reset, released half a period ahead of idle
 );
 
   // c2 stays within +-T until the stop, so c1 stays within +-(2T+1) and c2 within +-(3T+1)
@@ -28,6 +29,7 @@ module bridgekey_decim #(
   logic signed [1:0]    v, v_last;
   logic [RW-1:0]        run, run_next;
   logic                 over, saturated;
+  logic                 early;
 
   // NEXT STATE
   always_comb begin
@@ -49,7 +51,7 @@ module bridgekey_decim #(
 
     over      = (c2_next > BOUND) || (c2_next < -BOUND);
     saturated = run_next >= RUN;
-    stop      = !int_rst && (over || saturated || timeout);
+    stop      = !idle && (over || saturated || timeout);
 
     if (over)
       decision = c2_next > 0;
@@ -60,29 +62,41 @@ module bridgekey_decim #(
   end
 
   // SUMS
-  // int_rst is low exactly while the column converts, so it also gates the accumulation.
-  // The sample taken at the releasing edge is dropped because int_rst was still high before it.
+  // idle is low exactly while the column converts, so it also gates the accumulation.
+  // The sample taken at the starting edge is dropped because idle was still high before it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      c1      <= '0;
-      c2      <= '0;
-      run     <= '0;
-      v_last  <= '0;
-      int_rst <= 1'b1;
+      c1     <= '0;
+      c2     <= '0;
+      run    <= '0;
+      v_last <= '0;
+      idle   <= 1'b1;
     end else if (start) begin
-      c1      <= '0;
-      c2      <= '0;
-      run     <= '0;
-      v_last  <= '0;
-      int_rst <= !enable;
-    end else if (!int_rst) begin
-      c1      <= c1_next;
-      c2      <= c2_next;
-      run     <= run_next;
-      v_last  <= v;
+      c1     <= '0;
+      c2     <= '0;
+      run    <= '0;
+      v_last <= '0;
+      idle   <= !enable;
+    end else if (!idle) begin
+      c1     <= c1_next;
+      c2     <= c2_next;
+      run    <= run_next;
+      v_last <= v;
       if (stop)
-        int_rst <= 1'b1;
+        idle <= 1'b1;
     end
+
+  // RELEASE AT THE FALLING EDGE
+  // The integrators are released at the falling edge before the starting edge, where int2 samples and the
+  // comparators fire, so the chopped Gm's offset charge on X1 is zero at every sampling instant and the
+  // first counted decision sees a whole period. The decision taken at the release is the dropped one.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      early <= 1'b0;
+    else
+      early <= start && enable;
+
+  assign int_rst = idle && !early;
 
 endmodule
 
@@ -116,7 +130,7 @@ module bridgekey_ctrl #(
   logic [SYNC-1:0]   rst_sync;
   logic              rst_seq_n;
   logic              start, timeout, all_stopped;
-  logic [COLS-1:0]   stop, decision;
+  logic [COLS-1:0]   stop, decision, idle;
 
   // RESET SYNCHRONISER
   // Assertion stays asynchronous; release is retimed because lrstb rises at any point of the clock.
@@ -132,7 +146,7 @@ module bridgekey_ctrl #(
   assign start       = (phase == WAKE_UP && count == CNTW'(WAKE - SYNC - 1)) ||
                        (phase == SELECT  && count == CNTW'(2));
   assign timeout     = phase == CONVERT && count == CNTW'(NMAX - 1);
-  assign all_stopped = &(int_rst | stop);
+  assign all_stopped = &(idle | stop);
 
   always_ff @(posedge clk or negedge rst_seq_n)
     if (!rst_seq_n) begin
@@ -199,6 +213,7 @@ module bridgekey_ctrl #(
       .dn       (dn[c]),
       .stop     (stop[c]),
       .decision (decision[c]),
+      .idle     (idle[c]),
       .int_rst  (int_rst[c])
     );
   end

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bridgekey import blocks
 from bridgekey.blocks import fit_noise, loop_figures, noise_sources, offset_nulls, read_raw, staircase_threshold
 from bridgekey.trace import TraceError
 
@@ -101,14 +102,18 @@ def test_garbled_offset_sweep_fails():
 
 
 # LOOP CONSTANTS
-def opened_loop(b1=0.11, ufs=4.4e-3, a2=0.45, vq=24.4e-3, k=0.9, first_delay=1.2e-9, offset=30e-6, vdd=1.2):
+def opened_loop(b1=0.11, ufs=4.4e-3, a2=0.45, vq=24.4e-3, k=0.9, first_delay=1.2e-9, offset=30e-6, vdd=1.2,
+                toggle_delay=0.6e-9, gap=0.3e-9):
     """The loop deck's waveform built from known figures: +1 mV, UP pulse in period 4, -1 mV from the middle of
-    period 5, DN pulse in period 7, and the two comparator staircases."""
+    period 5, DN pulse in period 7, the chop phases toggling after each rising edge, and the two comparator
+    staircases."""
     step = 0.1e-9
     time = np.arange(0, 14 * PERIOD, step)
     phase = (time % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, vdd, 0.0)
-    release = 4 * PERIOD + first_delay
+    release = 3.5 * PERIOD + first_delay
+    toggled = np.floor((time - toggle_delay) / PERIOD) % 2 == 0
+    inside = np.abs((time - toggle_delay + PERIOD / 2) % PERIOD - PERIOD / 2) > gap / 2
     rstb = np.where(time >= release, vdd, 0.0)
     flip = 8 * PERIOD + 25e-9
     dv = np.where(time < flip, 1e-3, -1e-3)
@@ -123,7 +128,8 @@ def opened_loop(b1=0.11, ufs=4.4e-3, a2=0.45, vq=24.4e-3, k=0.9, first_delay=1.2
     for fall in np.arange(4 * PERIOD + 25e-9, 14 * PERIOD, PERIOD):
         level += a2 * np.interp(fall, time, x1)
         x2[time >= fall + 5e-9] = level
-    wave = {"time": time, "clk": clk, "rstb": rstb, "up": up, "dn": dn, "x1": x1, "x2": x2, "dv": dv}
+    wave = {"time": time, "clk": clk, "rstb": rstb, "up": up, "dn": dn, "x1": x1, "x2": x2, "dv": dv,
+            "ch1": np.where(toggled & inside, vdd, 0.0), "ch2": np.where(~toggled & inside, vdd, 0.0)}
     for tag, base in (("a", 14e-3), ("b", 27e-3)):
         wave["stair" + tag] = base + 1e-3 * period
         q2, q1 = np.zeros_like(time), np.zeros_like(time)
@@ -143,7 +149,8 @@ def test_loop_figures_known_answer():
     assert loop.ufs == pytest.approx(4.4e-3, rel=0.01)
     assert loop.a2 == pytest.approx(0.45, rel=0.02)
     assert offset == pytest.approx(30e-6, abs=3e-6)
-    assert loop.first == pytest.approx((25e-9 - 1.2e-9) / PERIOD, abs=0.01)
+    assert loop.first == pytest.approx((50e-9 - 1.2e-9) / PERIOD, abs=0.01)
+    assert loop.toggles == pytest.approx((0.5 + 0.6e-9 / PERIOD,), abs=0.002)
     assert loop.vq_up == pytest.approx(24.4e-3, abs=0.5e-3)
     assert loop.k == pytest.approx(0.9, abs=0.03)
 
@@ -153,6 +160,19 @@ def test_thresholds_in_the_upper_staircase():
     assert loop.vq_up == pytest.approx(31.6e-3, abs=0.5e-3)
     assert loop.k == pytest.approx(1.1, abs=0.04)
     assert abs(loop.x1_start) < 1e-3
+
+
+def test_chop_phase_follows_a_late_toggle():
+    loop, _, _, _ = loop_figures(opened_loop(toggle_delay=3e-9), 1.2)
+    assert loop.toggles == pytest.approx((0.5 + 3e-9 / PERIOD,), abs=0.002)
+
+
+def test_loop_figures_fail_without_chop_toggles():
+    wave = opened_loop()
+    wave["ch2"] = np.zeros_like(wave["ch2"])
+    wave["ch1"] = np.full_like(wave["ch1"], 1.2)
+    with pytest.raises(TraceError):
+        loop_figures(wave, 1.2)
 
 
 def test_loop_figures_see_the_sign_of_the_offset():
@@ -198,3 +218,51 @@ def test_staircase_with_a_wide_uneven_stretch_fails():
     falls = np.arange(25e-9, 14 * PERIOD, PERIOD)
     with pytest.raises(TraceError):
         staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, 0.6)
+
+
+def chop_wave(residual, own, gap=0.4e-9):
+    """Chop phase and delivered charge of a copy whose current is residual + own while the straight phase is on."""
+    time = np.linspace(0, 200e-9, 20001)
+    phase_time = (time - 25e-9) % 100e-9
+    straight = (time > 25e-9 + gap) & (phase_time > gap) & (phase_time < 50e-9)
+    phase = np.where(straight, 1.2, 0.0)
+    sign = np.where(phase_time < 50e-9, 1.0, -1.0)
+    sign[time < 25e-9] = -1.0
+    current = residual + own * sign
+    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
+    return time, phase, charge
+
+
+def test_chopped_offsets_known_answer_in_both_signs():
+    for residual, own in ((3e-9, 120e-9), (-2e-9, -80e-9)):
+        time, phase, charge = chop_wave(residual, own)
+        found = blocks.chopped_offsets(time, phase, np.vstack((charge, 2 * charge)), 0.6, 70e-9)
+        assert found[0] == pytest.approx([residual, 2 * residual], rel=0.02)
+        assert found[1] == pytest.approx([own, 2 * own], rel=0.02)
+
+
+def test_chopped_offsets_need_whole_chop_periods():
+    time, phase, charge = chop_wave(1e-9, 50e-9)
+    with pytest.raises(TraceError):
+        blocks.chopped_offsets(time, phase, charge, 0.6, 150e-9)
+    with pytest.raises(TraceError):
+        blocks.chopped_offsets(time, phase, charge, 0.6, 70e-9, halves=3)
+
+
+def test_vote_gap_known_answers_in_both_orders():
+    early = [0, 0, 1, -1, 0, 1, -1, 1]
+    late = [0, 0, 0, 1, -1, 1, -1, 1]
+    assert blocks.vote_gap(early, early) == 0
+    assert blocks.vote_gap(early, late) == 1
+    assert blocks.vote_gap(late, early) == 1
+    assert blocks.vote_gap([1, 1, 1, 1], [-1, -1, -1, -1]) == 8
+    assert blocks.vote_gap([1, 0, 1, 0, 0, 0], [1, 0, 1]) == 0
+
+
+def test_vote_gap_refuses_short_or_garbled_sequences():
+    with pytest.raises(TraceError):
+        blocks.vote_gap([1, 0], [1, 0, 1])
+    with pytest.raises(TraceError):
+        blocks.vote_gap([], [])
+    with pytest.raises(TraceError):
+        blocks.vote_gap([2, 0, 1], [1, 0, 1])

@@ -20,6 +20,8 @@ GOOD = {
                            "int1_cmfb_pm_deg = 6.4149900000e+01\ngm_cmfb_pm_deg = 6.4129700000e+01\n"),
     "int2_loops": ("", "int2_pm_deg = 7.03e+01\nint2_cmfb_pm_deg = 7.94e+01\n"),
     "powerdown": ("", "idd_ua = 2.800000e-01\n"),
+    "chopper": ("", "gap_min_ns = 3.350000e-01\ndelay_max_ns = 8.070000e-01\nstraight_ok = 1\n"
+                    "residual_fc = 1.500000e-08\n"),
 }
 
 
@@ -29,6 +31,7 @@ VERDICTS = {
     "frontend_loops": ("int1_pm", "int1_cmfb_pm", "gm_cmfb_pm"),
     "int2_loops": ("int2_pm", "int2_cmfb_pm"),
     "powerdown": ("powerdown_current",),
+    "chopper": ("chop_gap", "chop_delay", "chop_straight"),
 }
 
 

@@ -23,8 +23,9 @@ def test_phase_margin_wraps_as_the_deck():
 
 def test_decisions_of_a_tiny_conversion():
     trace = row_conversion(CASES / "column.txt", 1.2, 1)
-    assert list(trace["decisions"]) == [1, 0, -1]
-    assert trace["edges"] == pytest.approx([0.25, 1.25, 2.25])
+    # released after a falling edge, so the decimator drops the rising edge at 0.25 periods
+    assert list(trace["decisions"]) == [0, -1]
+    assert trace["edges"] == pytest.approx([1.25, 2.25])
     assert trace["length"] == pytest.approx(2.75)
     assert np.max(trace["x1_mv"]) == pytest.approx(18.0)
 

@@ -68,3 +68,30 @@ def test_flicker_decades_hold_the_integral_of_one_over_f():
 def test_noisy_conversion_needs_a_generator():
     with pytest.raises(ValueError):
         convert([1e-3], noise=NOISE)
+
+
+CHOPPED = Loop(toggles=(0.5,))
+
+
+def test_chopped_gm_offset_cancels():
+    inputs = [0.5e-3, -0.5e-3, 2e-3, -2e-3, 0.05e-3]
+    for offset in (1.4e-3, -1.4e-3):
+        bits, used, votes = convert(inputs, CHOPPED, gm_offsets=offset, record=True)
+        clean = convert(inputs, record=True)
+        assert list(bits) == list(clean[0]) and list(used) == list(clean[1])
+        assert np.array_equal(votes, clean[2])
+
+
+def test_late_release_leaves_an_x1_start_error_of_its_share():
+    late = Loop(first=0.9, toggles=(0.5,))
+    offset = 1.4e-3
+    start = -0.1 * late.b1 * offset / late.ufs
+    for millivolts in (0.05, -0.05, 0.5, -0.5):
+        chopped = convert([millivolts * 1e-3], late, gm_offsets=offset, record=True)
+        shifted = convert([millivolts * 1e-3], Loop(first=0.9, x1_start=start), record=True)
+        assert np.array_equal(chopped[2], shifted[2])
+
+
+def test_chopped_gm_offsets_need_a_chopped_loop():
+    with pytest.raises(ValueError):
+        convert([1e-3], gm_offsets=1e-3)

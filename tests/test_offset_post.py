@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bridgekey.loop import Loop, states
+from bridgekey.loop import Chop, Loop, states
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "offset_post.py"
@@ -19,9 +19,11 @@ def level(time, start, stop):
     return VDD * (np.clip((time - start) / 100e-12, 0, 1) - np.clip((time - stop) / 100e-12, 0, 1))
 
 
-def offset_trace(offset_mv, full_scale_mv, x1_start, bridge_mv, b1=0.1, counts=(16, 12), wake=4, gap=3, step_mv=2.0):
+def offset_trace(offset_mv, full_scale_mv, x1_start, bridge_mv, b1=0.1, counts=(16, 12), wake=4, gap=4, step_mv=2.0,
+                 gm_offset_mv=0.0):
     """Phase A at zero input and phase B at step_mv, with the votes and X1 of the behavioural loop of a readout
-    that has the given offset, u_fs, X1 step and X1 start error at the release."""
+    that has the given offset, u_fs, X1 step and X1 start error at the release, and a Gm offset that a chopper
+    toggling at every rising edge moves."""
     loop = Loop(b1=b1)
     length = (wake + counts[0] + gap + counts[1] + 2) * PERIOD
     time = np.arange(0, length, STEP)
@@ -30,16 +32,20 @@ def offset_trace(offset_mv, full_scale_mv, x1_start, bridge_mv, b1=0.1, counts=(
         wave[name] = np.zeros_like(time)
     wave["rst"] = np.full_like(time, VDD)
     wave["bridge"] = np.full_like(time, bridge_mv * 1e-3)
+    sign = np.where(np.floor(time / PERIOD) % 2 == 0, 1.0, -1.0)
     edge = wake
     for count, input_mv in zip(counts, (0.0, step_mv)):
-        release, stop = edge * PERIOD + 1e-9, (edge + count) * PERIOD + 1e-9
-        u = (input_mv + offset_mv) / full_scale_mv
-        # the loop's period 1 starts at the comparator edge before the release
+        # released 1 ns after the falling edge before the starting edge, where the loop's period 1 starts
         origin = edge * PERIOD - PERIOD / 2
-        x1_loop = x1_start - b1 * u * (release - origin) / PERIOD
-        votes = states(u, loop, count, x1_start=x1_loop)[2]
+        release, stop = origin + 1e-9, (edge + count) * PERIOD + 1e-9
+        u = (input_mv + offset_mv) / full_scale_mv
+        gm = gm_offset_mv / full_scale_mv
+        start_sign = int(np.interp(release, time, sign))
+        chop = Chop(toggles=(0.5,), release=(release - origin) / PERIOD, start=start_sign)
+        votes = states(u, loop, count, x1_start=x1_start, offset=gm, chop=chop)[2]
         wave["rst"] -= level(time, release, stop)
-        x1 = x1_loop + b1 * u * (time - origin) / PERIOD
+        x1 = x1_start + b1 * u * (time - release) / PERIOD
+        x1 += b1 * gm * np.cumsum(np.where(time > release, sign, 0.0)) * STEP / PERIOD
         for index, previous in enumerate(np.concatenate(([0], votes[:-1])), start=1):
             # the DAC pulse of the previous vote, while CLK is high
             pulse = (edge + index - 1) * PERIOD + 1e-9
@@ -86,6 +92,16 @@ def test_known_offset_full_scale_and_bridge(tmp_path):
     assert found["x1_start_mv"] == pytest.approx(0.0, abs=0.03)
     # with no start error the stop rule flips just above the input that cancels the offset
     assert found["stop_threshold_mv"] == pytest.approx(-0.6, abs=0.01)
+
+
+def test_chopped_gm_offset_stays_out_of_the_offset(tmp_path):
+    for gm_offset_mv in (1.4, -1.4):
+        path = tmp_path / "offset.txt"
+        write(offset_trace(offset_mv=0.02, full_scale_mv=4.0, x1_start=0.0, bridge_mv=0.0, gm_offset_mv=gm_offset_mv),
+              path)
+        found = figures(run(path))
+        assert found["offset_mv"] == pytest.approx(0.02, abs=0.005)
+        assert found["ufs_mv"] == pytest.approx(4.0, rel=0.005)
 
 
 def test_negative_offset_and_other_full_scale(tmp_path):
@@ -138,7 +154,7 @@ def test_missing_vector_fails(tmp_path):
 
 def test_trace_cut_before_phase_b_fails(tmp_path):
     wave = offset_trace(offset_mv=0.6, full_scale_mv=4.0, x1_start=0.0, bridge_mv=0.0)
-    keep = wave["time"] < (4 + 16 + 2) * PERIOD
+    keep = wave["time"] < (4 + 16 + 3) * PERIOD
     path = tmp_path / "offset.txt"
     write({name: values[keep] for name, values in wave.items()}, path)
     result = run(path)

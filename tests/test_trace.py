@@ -31,7 +31,7 @@ def column_trace(cells, enable=0.2e-6, wake=32):
     rst = np.full_like(time, VDD)
     edge = int(np.ceil(enable / PERIOD)) + wake
     for row, votes, bit, dv in cells:
-        release, stop = edge * PERIOD + 1e-9, (edge + len(votes)) * PERIOD + 1e-9
+        release, stop = edge * PERIOD - PERIOD / 2 + 1e-9, (edge + len(votes)) * PERIOD + 1e-9
         rst -= square(time, release, stop)
         wave[f"row{row}"] = square(time, release - 2 * PERIOD, stop + PERIOD)
         wave[f"key{row}"] = square(time, stop + 0.5e-9, 1) * bit

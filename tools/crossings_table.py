@@ -27,6 +27,7 @@ BENCHES = {
     "frontend_loops": ("int1_pm_deg", "int1_cmfb_pm_deg", "gm_cmfb_pm_deg"),
     "int2_loops": ("int2_pm_deg", "int2_cmfb_pm_deg"),
     "powerdown": ("idd_ua",),
+    "chopper": ("gap_min_ns", "delay_max_ns", "straight_ok", "residual_fc"),
 }
 
 

@@ -104,7 +104,8 @@ def model_record(path):
                    for name in ("systematic_offset_uv", "transistor_cycles", "model_cycles", "unstable_pct")}
         if set(record["loop"]) != LOOP_FIELDS:
             raise PlotError(f"{path}: loop fields {sorted(record['loop'])}, {sorted(LOOP_FIELDS)} expected")
-        loop = Loop(**{name: number(value, f"{path}: loop {name}") for name, value in record["loop"].items()})
+        loop = Loop(**{name: tuple(array(value, f"{path}: loop {name}")) if name == "toggles"
+                       else number(value, f"{path}: loop {name}") for name, value in record["loop"].items()})
         enrolment = record["conditions"][0]
         where = (number(enrolment["temp"], f"{path}: temp"), number(enrolment["vdd"], f"{path}: vdd"))
         offsets = array(enrolment["offsets"], f"{path}: enrolment offsets")

@@ -31,6 +31,7 @@ class Figures:
     noise: Noise
     bridge_sigma: float
     offsets: np.ndarray
+    gm_offsets: np.ndarray    # the chopped Gm's own offsets, None for an unchopped record
     source: str
 
 
@@ -48,35 +49,42 @@ def figures():
     """The loop, noise, bridge sigma and offset copies at typical, from the model bench's record."""
     record = json.loads(FIGURES.read_text())
     typical = record["conditions"][0]
-    return Figures(Loop(**record["loop"]), Noise(**typical["noise"]), float(record["bridge_sigma"]),
-                   np.array(typical["offsets"], dtype=float), "the figures of tests/cases/model_tt.json")
+    loop = Loop(**{**record["loop"], "toggles": tuple(record["loop"].get("toggles", ()))})
+    gm_offsets = np.array(typical["gm_offsets"], dtype=float) if "gm_offsets" in typical else None
+    return Figures(loop, Noise(**typical["noise"]), float(record["bridge_sigma"]),
+                   np.array(typical["offsets"], dtype=float), gm_offsets, "the figures of tests/cases/model_tt.json")
 
 
 # DIES
-def modelled(name, inputs, enable, figures, rng, rule=Rule()):
+def modelled(name, inputs, enable, figures, rng, rule=Rule(), gm_offsets=None):
     noisy = rng is not None
     noise = figures.noise if noisy else Noise()
-    bits, periods, votes = convert(inputs, figures.loop, rule, noise, rng, record=True)
+    bits, periods, votes = convert(inputs, figures.loop, rule, noise, rng, record=True, gm_offsets=gm_offsets)
     return Case(name, enable, bits, periods, votes.reshape(ROWS, COLUMNS, rule.limit), noisy)
 
 
 def drawn_die(name, seed, enable, figures):
     rng = np.random.default_rng(seed)
     die = draw_die(figures.bridge_sigma, len(figures.offsets), rng)
-    inputs = key_inputs(die, Condition(loop=figures.loop, noise=figures.noise, offsets=figures.offsets))
-    return modelled(name, inputs, enable, figures, rng)
+    inputs, gm_offsets = key_inputs(die, Condition(loop=figures.loop, noise=figures.noise, offsets=figures.offsets,
+                                                   gm_offsets=figures.gm_offsets))
+    return modelled(name, inputs, enable, figures, rng, gm_offsets=gm_offsets)
 
 
 def edge_die(name, seed, figures):
     rng = np.random.default_rng(seed)
-    offsets = figures.offsets[rng.choice(len(figures.offsets), COLUMNS, replace=False)]
+    chosen = rng.choice(len(figures.offsets), COLUMNS, replace=False)
+    offsets = figures.offsets[chosen]
     inputs = np.zeros((ROWS, COLUMNS))
     for row in range(ROWS):
         for column in range(COLUMNS):
             target = TARGETS[(3 * column + row) % len(TARGETS)]
             if target is not None:
                 inputs[row, column] = target * 1e-3 + SPREAD * rng.standard_normal() + offsets[column]
-    return modelled(name, inputs, 0xffff, figures, rng)
+    gm_offsets = None
+    if figures.gm_offsets is not None:
+        gm_offsets = np.broadcast_to(figures.gm_offsets[chosen][None, :], inputs.shape)
+    return modelled(name, inputs, 0xffff, figures, rng, gm_offsets=gm_offsets)
 
 
 def cases(figures):

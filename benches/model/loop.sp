@@ -5,14 +5,15 @@ model loop: X1 step of one DAC pulse, full scale, int2's gain and the first peri
 * period 7, so quiet periods give the Gm's ramp and pulse periods the DAC's step. X1 and X2 are read just before
 * each CLK rise, where no DAC pulse is running.
 .param n_wake=4 n_run=10
-.param t_rel={n_wake*50n + 1n}
+.param t_rel={(n_wake - 0.5)*50n + 1n}
 .param t_end={t_rel + n_run*50n}
 .param t_up={(n_wake + 2)*50n + 28n}
 .param t_dn={(n_wake + 5)*50n + 28n}
 .param t_flip={(n_wake + 4)*50n + 25n}
 * Gear, because the trapezoidal rule rings in the comparators' regeneration: on this deck it flipped decisions
-* of the staircase copies up to 7 mV from their threshold.
-.option rshunt=1e10 klu method=gear
+* of the staircase copies up to 7 mV from their threshold. trtol = 1 as in the offset bench: with the choppers the
+* default stopped on 'timestep too small' at node ibias at tt.
+.option rshunt=1e10 klu method=gear trtol=1
 
 * SUPPLIES AND STIMULUS
 vss vss 0 0
@@ -25,6 +26,8 @@ vclock clk_src 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
 rclock clk_src clk 100
 ven en_src 0 {vdd}
 ren en_src en_in 200
+vchop chop_src 0 {vdd}
+rchop chop_src chop 200
 
 * INTEGRATOR RESET AND FORCED DECISIONS
 vrst rst_sel 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel + 100p} 0)
@@ -38,9 +41,11 @@ xddn vdd vss dn_sel dn row_driver
 
 * READOUT BLOCKS
 xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
-xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb clock_gen
+xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd vss top icol en enb column_source
-xgm vdd vss inp inn sump sumn igm vcm en enb gm_fc
+xchi vss inp inn gip gin ch1 ch2 chopper w=4u l=0.13u
+xgm vdd vss gip gin gop gon igm vcm en enb gm_fc
+xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u
 xint1 vdd vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
 xint2 vdd vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
 xcmpu vdd vss ck x2p x2n x1p x1n vqh vql cup cupb en strongarm
@@ -53,6 +58,12 @@ xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
 * As in levels/readout.spice.
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
+cw_gip gip vss 5f
+cw_gin gin vss 5f
+cw_gop gop vss 5f
+cw_gon gon vss 5f
+cw_ch1 ch1 vss 40f
+cw_ch2 ch2 vss 40f
 cw_x1p x1p vss 10f
 cw_x1n x1n vss 10f
 cw_x2p x2p vss 20f
@@ -130,7 +141,7 @@ xsb vdd vss ck qpb qnb vcm vqh vql q2b q1b en stair_pair
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rstb) v(up) v(dn) v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(staira) v(stairb) v(q2a) v(q1a) v(q2b) v(q1b)
+save v(clk) v(rstb) v(up) v(dn) v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(ch1) v(ch2) v(staira) v(stairb) v(q2a) v(q1a) v(q2b) v(q1b)
 run
 let clk = v(clk)
 let rstb = v(rstb)
@@ -139,12 +150,14 @@ let dn = v(dn)
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
 let dv = v(inp) - v(inn)
+let ch1 = v(ch1)
+let ch2 = v(ch2)
 let staira = v(staira)
 let stairb = v(stairb)
 let q2a = v(q2a)
 let q1a = v(q1a)
 let q2b = v(q2b)
 let q1b = v(q1b)
-wrdata loop.txt clk rstb up dn x1 x2 dv staira stairb q2a q1a q2b q1b
+wrdata loop.txt clk rstb up dn x1 x2 dv ch1 ch2 staira stairb q2a q1a q2b q1b
 .endc
 .end

@@ -267,6 +267,17 @@ module bridgekey_ctrl_tb;
     end
   end
 
+  // RELEASE TIMING
+  // Integrators are released at a falling edge, where int2 samples and the comparators fire.
+  logic [15:0] int_rst_seen = '1;
+
+  always @(int_rst) begin
+    for (int c = 0; c < COLS; c++)
+      if (int_rst_seen[c] === 1'b1 && int_rst[c] === 1'b0 && clk !== 1'b0)
+        violation($sformatf("column %0d released while the clock is high", c));
+    int_rst_seen = int_rst;
+  end
+
   // SEQUENCE MONITOR
   task automatic monitor_edge();
     logic [319:0] changed;
