@@ -243,8 +243,11 @@ def main():
         for _, process in (column, opened):
             if process.poll() is None:
                 process.kill()
-    scales = np.array(voltages) / voltages[0]
-    drifts = np.sqrt(np.mean((spreads - spreads[0]) ** 2, axis=1)) * np.array(voltages)
+    # A cell's dV over the bridge voltage changes mostly by a scale that every cell shares, which moves no sign and
+    # joins the bridge voltage's scale, and by a small part of its own.
+    splits = [blocks.bridge_drift(spreads[0], spread) for spread in spreads]
+    scales = np.array(voltages) / voltages[0] * (1 + np.array([scale for scale, _ in splits]))
+    drifts = np.array([own for _, own in splits]) * np.array(voltages)
 
     # CONDITIONS
     # The loop constants are taken at the corner's own supply and temperature. Elsewhere u_fs follows the Gm's
@@ -292,7 +295,7 @@ def main():
               f"{np.sqrt(noise['chopped'].flicker / 1e3) * 1e9:.1f} (CHOP high) nV/rtHz at 1 kHz, "
               f"Gm offset sigma {own.std(ddof=1) * 1e3:.4f} mV, drift rms {rms(own - owns[0]) * 1e6:.1f} uV, "
               f"chopped residual sigma {residual.std(ddof=1) * 1e6:.2f} uV, drift rms "
-              f"{rms(residual - residuals[0]) * 1e6:.2f} uV, bridge voltage x{scale:.4f}, cell drift rms "
+              f"{rms(residual - residuals[0]) * 1e6:.2f} uV, bridge dV x{scale:.4f}, each cell's own drift rms "
               f"{drift * 1e6:.3f} uV")
     print(f"model: 2 mV cell, dV {strong.dv * 1e3:.4f} mV, transistors {strong.cycles} periods, model {model_cycles[0]}")
     print(f"model: 0.05 mV cell, dV {weak.dv * 1e3:.4f} mV, transistors {weak.cycles} periods, model {model_cycles[1]}")

@@ -222,6 +222,18 @@ def chopped_offsets(time, phase, charges, half, start, halves=2):
     return residual, own
 
 
+# BRIDGE DRIFT
+def bridge_drift(enrolled, evaluated):
+    """The bridge copies' change of dV over the bridge voltage from enrolment to a condition, split into a scale
+    common to every cell and the rms of what is left, which a cell does on its own."""
+    enrolled, evaluated = np.asarray(enrolled, dtype=float), np.asarray(evaluated, dtype=float)
+    if enrolled.shape != evaluated.shape or enrolled.ndim != 1 or len(enrolled) < 3 or not np.any(enrolled):
+        raise TraceError(f"cannot compare bridge copies of shapes {enrolled.shape} and {evaluated.shape}")
+    change = evaluated - enrolled
+    scale = float(np.dot(change, enrolled) / np.dot(enrolled, enrolled))
+    return scale, float(np.sqrt(np.mean((change - scale * enrolled) ** 2)))
+
+
 # AGREEMENT
 def vote_gap(model_votes, transistor_votes):
     """Largest difference between the model's and the transistors' running sum of decisions, up to the

@@ -5,7 +5,8 @@ bridgekey reads a 16 x 20 array of rppd resistor-bridge cells on IHP SG13G2 and 
 unclonable key. The kit's resistor mismatch is the entropy: each cell is a symmetrical bridge of four rppd
 resistors whose output dV is a few millivolts of either sign, and the key bit is its sign. Each of the 16 columns
 has its own readout, a second-order incremental delta-sigma converter used as a precision comparator, so thermal
-noise is averaged over many clock periods rather than sampled once. A column stops as soon as the sign of its
+noise is averaged over many clock periods rather than sampled once. Its Gm is chopped once a clock period, so the
+Gm's offset, drift and flicker noise leave the key. A column stops as soon as the sign of its
 double sum is certain, so a strong cell takes 4 to 6 periods and a 0.5 mV cell 10 to 11. All 16 columns convert
 in parallel, one row at a time, and the whole key is rebuilt within 132.5 us of EN rising in the worst case.
 
@@ -26,12 +27,17 @@ Block diagram
      |        | TOP                   | ROW[19:0]                          |
      |        +---------------> bridge_cell x20 --> SPL/SNL                |
      |   readout (one per column)                      |                   |
-     |   gm_fc --SUMP/N--> int1 --X1--> int2 --X2--> strongarm x2 --> UP/DN --> bridgekey_ctrl
-     |               ^                    (X1 fed forward)                 |   (16 decimators,
-     |               +------- dac_rz (three-level RZ current) <-----------+    one sequencer)
+     |   chopper --> gm_fc --> chopper --SUMP/N--> int1 --X1--> int2 --X2--> strongarm x2 --> UP/DN
+     |      ^  ch1, ch2 from clock_gen  ^  ^                  (X1 fed forward)          |       |
+     |                                     +------- dac_rz (three-level RZ current) <--+   bridgekey_ctrl
+     |                                                                                      (16 decimators,
+     |                                                                                       one sequencer)
 
 The folded-cascode Gm turns dV into a differential current that int1, a continuous-time integrator on a two-stage
-Miller op-amp, integrates. The three-level return-to-zero DAC feeds back +1 uA, 0 or -1 uA in the first half of
+Miller op-amp, integrates. One chopper swaps the Gm's inputs and one its outputs at every rising edge of CLK, so
+the signal keeps its sign while the Gm's own offset and flicker reach int1 as a square wave. The integrators are
+released at a falling edge, where int2 samples X1 and the comparators fire, so the chopped offset's charge on X1
+is zero at every sample. The three-level return-to-zero DAC feeds back +1 uA, 0 or -1 uA in the first half of
 each period. int2 is a switched-capacitor integrator on cap_cmim, and two StrongARM comparators compare
 X2 + k X1 with +-Vq to form a three-level quantizer. The decimator keeps c1 = sum of v and c2 = sum of c1, and
 stops when |c2| > 6, when four equal nonzero decisions follow each other, or after 128 periods.
@@ -46,6 +52,7 @@ VDD, VSS   supply 1.08 to 1.32 V
 IBIAS      in     10 uA sunk into an NMOS diode; the system's bias source is enabled with EN
 CLK        in     20 MHz, 50% duty
 EN         in     high wakes the macro and starts a rebuild; must be low while VDD ramps
+CHOP       in     latched when EN rises; high chops the Gm (tie high in use), low holds both choppers straight
 KEY[319:0] out    bit 20c + r is column c, row r; low while EN is low
 KEY_VALID  out    high once all 320 bits are written, until EN falls
 ========== ====== ===============================================================================
@@ -73,6 +80,10 @@ stops early holds its integrators in reset. Between rows every row line is off f
 on with the loops in reset for two more. KEY_VALID rises one period after row 19 ends. EN falling at any point
 clears KEY and KEY_VALID at once, turns every row off and gates the bias, so the next rising edge starts a rebuild
 from row 0.
+
+A key must be enrolled and rebuilt with CHOP at the same level. Between the modes each column's bits shift by its
+Gm's offset, and the model gives the share of bits that flip between them (Results). Every figure below is taken
+with CHOP high unless it says otherwise.
 
 ================================================= ========= ======================================================
 Rebuild                                           Time      Source

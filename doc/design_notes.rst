@@ -75,6 +75,44 @@ cells and doubles the X2 swing. With a +3 sigma offset the chosen timing gives X
 the samples over -0.9 to +0.9 u_fs, against 100 mV and 230 mV without chopping; between samples X1 carries in
 addition the offset's own triangle, half a period of it, 18 mV at +3 sigma. T, S and the stop rule are unchanged.
 
+Chop path
+---------
+
+``cells/chopper.spice`` is four NMOS switches in two crossed pairs, and the readout places it twice: at the Gm's
+gates (4 um by 0.13 um, 223 to 342 ohm at the 0.15 to 0.19 V sense common mode) and between the Gm's outputs and
+int1's summing nodes (2 um by 0.3 um, 2 to 8 kohm at 0.55 V, where a 0.13 um switch of that width is 67 kohm at
+ss_cold). At each toggle every node sees one switch open and its equal close, so channel charge and clock
+feedthrough cancel to first order and no dummies are drawn. A 10-sample mismatch run of ``benches/chopper.sp`` at
+tt (scratch) gave the output chopper's residual charge a sigma of 0.022 fC per toggle, about 2 uV at the Gm's
+input. An 8 um input chopper doubled the residual input offset of that run (2.6 against 1.4 uV sigma) with no gain
+to show for it.
+
+clock_gen latches CHOP while EN is low and divides CLK by two with a master-slave flip-flop of clocked gates, held
+in its ch1 state while EN is low or the latched mode is low. Each phase waits for the other's inverse, so the
+switch sets break before they make: 0.25 ns at ff_hot to 0.51 ns at ss_cold, measured where the input switches
+start to conduct. The last chop edge comes 0.6 to 1.2 ns after the CLK rise.
+
+- A flip-flop of transmission gates fought itself in power-down, where clock_n and clock_p both sit high and open
+  both latches. Clocked gates with a local inverse of clock_n rest in their CLK-low state instead.
+- The first divider reached 1.44 ns at ss_cold. Taking ch1 from the slave node, moving the reset out of the fast
+  path and giving both drivers one enb header brought it to 1.21 ns.
+- The slave's keeper was left unclocked and fought every 0-to-1 toggle of q; it is clocked now.
+- The chop path adds 17 nA to clock_gen's power-down current at ff_hot, after en was stacked into the phase gates
+  and the drivers shared their header (26 nA before).
+
+The chopped Gm loses gain at every toggle, because the Gm's gates are recharged from the bridge through the input
+chopper and the fold nodes reverse their signal swing. The model bench's loop deck gives u_fs = 5.34 mV at tt
+against 4.44 mV unchopped, so a 0.5 mV cell takes 11 periods instead of 10. No sign moves.
+
+The decimator's reset now falls half a period before the rising edge at which a conversion starts to count, so
+``bridgekey/trace.py`` drops the first rising edge after each release, as the decimator does.
+
+The offset bench's charge balance reads X1 whole periods after each release, at the release's own delay after a
+falling edge, where the chopped Gm's offset charge is the same as at the release. Its first cut read X1 before a
+rising edge, on the peak of the offset's triangle, and a synthetic trace with a 1.4 mV Gm offset caught that. It
+also took b1 from X1's slope in the first 20 ns, before the first toggle, which over-read b1 by the chop's gain
+loss (137 against 106 mV on one tt sample); b1 now comes from the X1 step of each phase's first whole period.
+
 Simulation rate
 ---------------
 
@@ -94,6 +132,11 @@ runs side by side, gear on KLU took 380 s, the same with a 2 ns print step 352 s
 294 s. The column decks (column, column_word and column_wait) now run the trapezoidal rule on KLU, and the other
 decks keep gear. None of the column decks runs .noise, which KLU refuses. In the next CI run every figure of the
 column benches was unchanged, and column_word took 24.4 minutes.
+
+With the choppers in place, a 3 us cut of the column took 8.0 minutes with CHOP high and 7.2 with CHOP low, four
+runs side by side, and column_word ran past its 30 minutes on a loaded machine. With reltol = 2e-3 the same cut
+took 6.4 minutes with the same votes and dV to 0.1 uV, so the column decks run at that tolerance, and column_word
+may take 40 minutes.
 
 Bias, column source and test cells
 ----------------------------------
@@ -369,16 +412,24 @@ every figure from block simulations at its own corner, through the netlists that
 
 - ``benches/model/loop.sp`` opens the quantizer and drives the DAC from the bench. Quiet periods at +1 mV and
   -1 mV give the Gm's ramp, an UP and a DN pulse give b1, int2's steps give a2, and staircases on four more
-  comparators give Vq and k. The release gives the first period (0.48 of a period, as the release comes about
-  1.2 ns after CLK rises) and the X1 start error.
+  comparators give Vq and k. The release gives the first period (0.98 of a period, as the release comes about
+  1 ns after CLK falls) and the X1 start error, and the chop phases give the toggle's place in the period.
 - ``benches/model/noise.sp`` runs .noise of the converting front end with its bridge cell at enrolment and at the
   four temperature and supply limits. The bench fails unless the bridge's rppd resistors and the Gm's PSP devices
   both make noise in the run. The density is fitted as white plus flicker over f.
-- ``benches/model/offset.sp`` holds 64 Gm copies and 160 bridge cells, each with its own mismatch draw (the
-  header's model sections swapped for their mismatch twins). A DC null of each Gm copy at the five conditions gives
-  each column's offset and drift, and the bridge cells give dV over the bridge voltage.
-- ``benches/model/column.sp`` is the column deck cut to wake-up and the +2 mV cell, on transistors with the logic,
-  for the agreement row.
+- ``benches/model/offset.sp`` holds 8 Gm copies and 160 bridge cells, each with its own mismatch draw (the
+  header's model sections swapped for their mismatch twins). A DC null of the Gm copies at the five conditions
+  gives the mean transconductance, and the bridge cells give dV over the bridge voltage at each condition, so each
+  cell also drifts by the copies' rms change there. The kit's rppd mismatch varies sheet resistance, width and
+  length, not the temperature coefficient, so this drift is a lower bound.
+- ``benches/model/chopped.sp`` holds 24 copies of the input chopper, the Gm and the output chopper into a 0 V
+  virtual ground, each with its own mismatch draw, chopped for one period and then one whole chop period at each
+  condition. The mean output current is the chopped Gm's residual, and half the difference between the straight
+  and crossed halves is its own offset, which with CHOP high passes through the chop sign of the loop and with
+  CHOP low is the column's offset.
+- ``benches/model/column.sp`` is the column deck cut to wake-up, the +2 mV cell and a +0.05 mV cell, on
+  transistors with the logic, for the agreement rows: periods of both cells, and the running sum of their
+  decisions.
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
 white part becomes one sample a period with the variance of the input averaged over that period, S/(2T), and the
@@ -406,6 +457,26 @@ model --corner tt --schematic`` they give an offset sigma of 0.480 mV against th
 0.539), and drifts of 12.3, 14.0, 28.4 and 27.4 uV rms at 0 C/1.08 V, 0 C/1.32 V, 85 C/1.08 V and 85 C/1.32 V
 against 14.8, 15.9, 32.9 and 32.3 uV. Each lies within the record's 90% interval for 30 seeds (0.83 to 1.27 of its
 value), at its low side, since the copies hold only the Gm.
+
+With CHOP high the model leaves the Gm's flicker out of the .noise spectrum (its transistors' flicker sources,
+which the run lists by name) and keeps the rest: the Gm's white noise, the bridge, the switches, int1 and the DAC.
+The loop deck's figures are taken at the corner's own condition and copied to the other four, except u_fs, which
+follows the Gm copies' transconductance; the bench prints which and writes them into its record. With CHOP low
+the same loop runs unchopped with the chopped loop's u_fs, which is about 17% above the unchopped one, and the
+noise keeps the Gm's flicker.
+
+- The loop deck stopped at tt with 'timestep too small' at node ibias once the choppers toggled, the failure that
+  the offset bench met before. It runs trtol = 1 now, as the offset bench does, in 2.5 minutes.
+- The first chopped copies ran 32 copies over 280 ns with a 0.1 ns step and took 5.5 minutes a condition. One
+  chop period after one of settling, 24 copies and a 1 ns step take 45 s. The charge is integrated by the
+  simulator itself on a 1 pF capacitor, because the coarser printed points no longer follow the spikes at each
+  toggle.
+- Counting the periods in which model and transistors decided differently gave 11 of 43 for a 0.05 mV cell whose
+  sequences match but for one early pair of votes. The bench now compares the running sums of the decisions, where
+  a vote taken one period apart costs one count.
+- With its 64 DC copies, the five chopped runs, two model runs and the transistor cut in a row, the bench took
+  16 minutes at tt. The DC copies are now 8, the loop deck runs beside the transistor cut, and the two modes run
+  in two processes.
 
 Unstable bits and the Gm's loads
 --------------------------------

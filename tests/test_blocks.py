@@ -266,3 +266,20 @@ def test_vote_gap_refuses_short_or_garbled_sequences():
         blocks.vote_gap([], [])
     with pytest.raises(TraceError):
         blocks.vote_gap([2, 0, 1], [1, 0, 1])
+
+
+def test_bridge_drift_splits_a_common_scale_from_each_cell_s_own_change():
+    enrolled = np.random.default_rng(4).normal(0, 9e-3, 160)
+    own = np.random.default_rng(5).normal(0, 1e-6, 160)
+    scale, rms = blocks.bridge_drift(enrolled, enrolled * 1.008 + own)
+    assert scale == pytest.approx(0.008, abs=2e-4)
+    assert rms == pytest.approx(1e-6, rel=0.15)
+    scale, rms = blocks.bridge_drift(enrolled, enrolled * 0.99)
+    assert scale == pytest.approx(-0.01, rel=1e-9) and rms < 1e-12
+
+
+def test_bridge_drift_refuses_unequal_copies():
+    with pytest.raises(TraceError):
+        blocks.bridge_drift(np.ones(5), np.ones(4))
+    with pytest.raises(TraceError):
+        blocks.bridge_drift(np.zeros(5), np.zeros(5))
