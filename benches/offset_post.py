@@ -28,15 +28,14 @@ def conversions(wave, vdd):
     return found
 
 
-def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9)):
+def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9), before=1.5e-9):
     """Sums, input and X1 readings of one conversion.
 
     X1 is fitted to a line over the first 20 ns, once int1 has settled from its reset and before the first chop
-    toggle. Its value at the release is the start error. X1 is read again whole periods after the release, at a
-    falling edge plus the release's own delay after its falling edge: once after the first period, which holds the
-    DAC pulse of the dropped vote alone, and once at the last falling edge before the last counted edge, where the
-    DAC pulse of the last vote but one has ended and the next has not begun. The chopped Gm's offset charge there is
-    the same as at the release, because each period holds one toggle at its middle.
+    toggle. Its value at the release is the start error. It is read again after the first period, at the release's
+    own delay after a falling edge, where the chopped Gm's offset charge is the same as at the release and only the
+    dropped vote's DAC pulse has acted. At the end it is read just before the last two counted edges, where the
+    DAC has settled (x1_end).
     """
     time = wave["time"]
     if not len(votes):
@@ -47,17 +46,20 @@ def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9)):
     slope, x1_start = np.polyfit(time[inside] - start, wave["x1"][inside], 1)
     clock = crossings(time, wave["lclk"], vdd / 2)
     falls = crossings(time, wave["lclk"], vdd / 2, rising=False)
-    last = clock[(clock > start) & (clock < stop)][-1]
-    before, first = falls[falls < start], falls[falls > start]
-    if not len(before) or not len(first):
+    earlier, first = falls[falls < start], falls[falls > start]
+    if not len(earlier) or not len(first):
         raise TraceError(f"no falling edge on both sides of the release at {start * 1e6:.3f} us")
-    delay = start - before[-1]
-    read = falls[falls < last][-1] + delay
+    delay = start - earlier[-1]
+    counted = clock[(clock > start) & (clock < stop)]
+    if len(counted) < 3:
+        raise TraceError(f"too few lclk edges in the conversion at {start * 1e6:.3f} us")
+    reads = counted[-2:] - before
     counts = np.cumsum(votes)
     return {"count": len(votes), "c1": int(counts[-1]), "c2": int(np.cumsum(counts)[-1]),
             "pulses": first_vote + int(counts[-1]) - int(votes[-1]), "first_vote": first_vote,
             "first_step": value_at(time, wave["x1"], first[0] + delay) - x1_start, "x1_start": x1_start,
-            "x1_end": value_at(time, wave["x1"], read), "span": read - start,
+            "x1_mid": value_at(time, wave["x1"], reads).mean(), "last_pulse": int(votes[-2]),
+            "span": reads.mean() - start,
             "lag": (start - first[0] + PERIOD) / PERIOD, "dv": mean_between(time, wave["dv"], start, stop) * 1e3}
 
 
@@ -67,7 +69,14 @@ def normalized_input(phase, b1):
     Only the X1 step b1 of one pulse enters, and only through the change of X1, which is about one step. The
     double sum carries an error of a few counts, so it needs far longer runs for the same precision.
     """
-    return (phase["pulses"] + (phase["x1_end"] - phase["x1_start"]) / b1) * PERIOD / phase["span"]
+    return (phase["pulses"] + (x1_end(phase, b1) - phase["x1_start"]) / b1) * PERIOD / phase["span"]
+
+
+def x1_end(phase, b1):
+    """X1 at the falling edge between the last two counted edges, from its readings just before them. They lie on
+    opposite peaks of the chopped offset's triangle, so their mean holds none of it, and half the DAC pulse of the
+    last vote but one, which falls between them, is added."""
+    return phase["x1_mid"] - 0.5 * b1 * phase["last_pulse"]
 
 
 def flip_input(offset, full_scale, x1_start, lag, loop):
@@ -142,7 +151,7 @@ def main():
         plain = full_scale * phase["c2"] / (phase["count"] * (phase["count"] + 3) / 2) - phase["dv"]
         print(f"phase {name}: {phase['count']} periods, c1 {phase['c1']:+d}, c2 {phase['c2']:+d}, "
               f"input {phase['dv']:+.4f} mV, X1 start {phase['x1_start'] * 1e3:+.3f} mV, "
-              f"X1 end {phase['x1_end'] * 1e3:+.2f} mV, offset from c2 alone {plain:+.4f} mV")
+              f"X1 end {x1_end(phase, b1) * 1e3:+.2f} mV, offset from c2 alone {plain:+.4f} mV")
     print(f"offset_mv = {offset:.4f}")
     print(f"ufs_mv = {full_scale:.4f}")
     print(f"b1_mv = {b1 * 1e3:.3f}")

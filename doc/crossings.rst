@@ -268,6 +268,29 @@ ss_bcs    80.87        56.67             61.10
 ff_wcs    87.67        64.70             62.48
 ========  ===========  ================  ==============
 
+Chop path
+---------
+
+With the Gm chopped, ``make crossings`` runs the ``chopper`` bench too. Its runs at the six crossings
+(``make crossing.CASE.chopper``, schematic, on e19796e) gave:
+
+========  ==========  ============  ===========  ==========
+Crossing  gap_min_ns  delay_max_ns  straight_ok  input_gain
+========  ==========  ============  ===========  ==========
+Limit     min 0.1     max 2         min 1
+ss_cold   @SS1@
+ss_hot    0.514       1.229         1            0.962
+ff_low    0.350       0.833         1            0.971
+ff_cold   0.232       0.563         1            0.975
+ss_bcs    0.510       1.213         1            0.962
+ff_wcs    0.247       0.595         1            0.973
+========  ==========  ============  ===========  ==========
+
+The residual charge per toggle without mismatch stays within 5e-8 fC at every crossing, and the input chopper's
+settling leaves 0.96 to 0.98 of the input. The first ss_cold run, niced beside a CI run, passed ngspice's
+30-minute limit and was run again alone. The column, offset and powerdown benches of the chopped readout were
+not run at the crossings.
+
 Open
 ----
 

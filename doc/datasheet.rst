@@ -7,12 +7,12 @@ resistors whose output dV is a few millivolts of either sign, and the key bit is
 has its own readout, a second-order incremental delta-sigma converter used as a precision comparator, so thermal
 noise is averaged over many clock periods rather than sampled once. Its Gm is chopped once a clock period, so the
 Gm's offset, drift and flicker noise leave the key. A column stops as soon as the sign of its
-double sum is certain, so a strong cell takes 4 to 6 periods and a 0.5 mV cell 10 to 11. All 16 columns convert
+double sum is certain, so a strong cell takes 4 to 6 periods and a 0.5 mV cell 10 to 12. All 16 columns convert
 in parallel, one row at a time, and the whole key is rebuilt within 132.5 us of EN rising in the worst case.
 
 Figures below name the run that made them and whether they come from the extracted layout (gm_fc and int1 drawn
 and extracted, the other blocks schematics with estimated wire loads), the schematic, or the Python model. "CI run"
-is the ``signoff run`` of every configuration that ``.ci/run`` made on revision 99cdc2b in a clean clone.
+is the ``signoff run`` of every configuration that ``.ci/run`` made on revision e19796e in a clean clone.
 
 Block diagram
 -------------
@@ -89,55 +89,80 @@ with CHOP high unless it says otherwise.
 Rebuild                                           Time      Source
 ================================================= ========= ======================================================
 Every cell at its longest conversion (128)        132.5 us  RTL in Icarus, CI run (logic)
-Modelled die with every column on                 27.45 us  model, ``tests/cases/logic/all.txt``, checked by the
+Modelled die with every column on                 29.75 us  model, ``tests/cases/logic/all.txt``, checked by the
                                                             RTL testbench in the CI run (logic)
 ================================================= ========= ======================================================
 
 Results
 -------
 
-Minimum, typical and maximum over the corners tt, ss_cold and ff_hot, from the CI run. A single typical value was
-judged at typical alone, as its row in ``signoff/bridgekey.limits.toml`` says. The flow's slack and power come from
-its own slow and fast corners.
+Minimum, typical and maximum over the corners tt, ss_cold and ff_hot, with CHOP high unless a row says otherwise.
+The circuit figures come from the CI run on e19796e, the offset bench's measured again from its traces by the
+final ``benches/offset_post.py``; the model's (run "model") come from ``signoff sim
+signoff/bridgekey.toml model`` at each corner on b30d9e6, which differs from e19796e only in how the model takes
+the bridge cells' drift. A single typical value was judged at typical alone, as its row in
+``signoff/bridgekey.limits.toml`` or ``signoff/bridgekey.toml`` says. The flow's slack and power come from its own
+slow and fast corners.
 
-==================================================== ===== ===== ===== ======= ========= ==============
-Parameter                                            Min   Typ   Max   Unit    Source    Run
-==================================================== ===== ===== ===== ======= ========= ==============
-Wrong bits, +0.5 mV and -0.5 mV test cells           0     0     0             extracted column
-Periods to decision, slower 0.5 mV cell              10    10    11    cycles  extracted column
-Enable to the first correct bit, 2 mV cell           1.85  1.85  1.90  us      extracted column
-Wrong bits, whole column of 20 cells                       0                   extracted column_word
-Active power, one readout and its column             0.68  0.87  1.07  mW      extracted column
-Power-down current, one readout and its column       0.001 0.009 0.281 uA      schematic powerdown
-Readout offset sigma, 30 samples at tt                     0.395       mV      extracted offset
-Offset over bridge sigma, same samples                     0.136               extracted offset
-int1 phase margin                                    80.5  84.5  88.3  deg     extracted frontend_loops
-int1 output common-mode phase margin                 58.2  60.7  60.7  deg     extracted frontend_loops
-Gm common-mode phase margin                          67.1  72.0  73.6  deg     extracted frontend_loops
-int2 phase margin                                    70.4  73.3  79.3  deg     schematic int2_loops
-int2 output common-mode phase margin                 79.4  79.6  81.3  deg     schematic int2_loops
-Full scale u_fs                                      3.92  4.44  5.32  mV      extracted model
-X1 step of one DAC pulse b1                          89.8  108.7 128.7 mV      extracted model
-Comparator threshold Vq                              19.5  23.5  27.5  mV      schematic model
-Input-referred white noise (estimate)                16.1  16.5  18.7  nV/rtHz extracted model
-Input-referred noise at 1 kHz (estimate)             121   126   142   nV/rtHz extracted model
-Offset drift at 85 C and 1.32 V, rms of 64 Gm copies 31.1  31.4  31.9  uV      extracted model
-Unstable bits, mean of 100 modelled dies             2.54  2.54  2.71  %       model     model
-Unstable bits, worst modelled die                    4.69  4.69  5.62  %       model     model
-Model against transistors, 2 mV cell                 0     0     0     cycles  model     model
-Mean periods per bit over the array                  7.19  7.58  8.24  cycles  model     model
-Wake-up to a valid key, longest conversions                132.5       us      RTL       logic
-Routing violations of the control logic                    0                   OpenROAD  flow
-Setup slack, slow and fast corners, 5% derate        7.87        12.10 ns      OpenROAD  flow
-Hold slack, slow and fast corners, 5% derate         0.342       0.099 ns      OpenROAD  flow
-Logic power, fast corner, 16 columns                             3.48  mW      OpenROAD  flow
-==================================================== ===== ===== ===== ======= ========= ==============
+=================================================== ===== ===== ===== ======= ========= ==============
+Parameter                                           Min   Typ   Max   Unit    Source    Run
+=================================================== ===== ===== ===== ======= ========= ==============
+Wrong bits, +0.5 mV and -0.5 mV test cells          0     0     0             extracted column
+Periods to decision, slower 0.5 mV cell             10    11    12    cycles  extracted column
+Enable to the first correct bit, 2 mV cell          1.85  1.85  1.90  us      extracted column
+Wrong bits, whole column of 20 cells                      0                   extracted column_word
+Wrong bits, column bench's cells, CHOP low                0                   extracted column
+Active power, one readout and its column            0.69  0.87  1.07  mW      extracted column
+Power-down current, one readout and its column      0.001 0.009 0.298 uA      schematic powerdown
+Residual offset sigma, 30 samples at tt                   30.2        uV      extracted offset
+Residual offset mean, same samples                        +12.1       uV      extracted offset
+Residual offset over bridge sigma, same samples           0.014               extracted offset
+Chop phases, break before make                      0.25  0.33  0.51  ns      schematic chopper
+Chop toggle after the CLK rise                      0.59  0.81  1.21  ns      schematic chopper
+int1 phase margin                                   80.5  84.5  88.3  deg     extracted frontend_loops
+int1 output common-mode phase margin                58.2  60.7  60.7  deg     extracted frontend_loops
+Gm common-mode phase margin                         67.1  72.0  73.6  deg     extracted frontend_loops
+int2 phase margin                                   70.4  73.3  79.3  deg     schematic int2_loops
+int2 output common-mode phase margin                79.4  79.6  81.3  deg     schematic int2_loops
+Full scale u_fs, chopped                            4.76  5.31  6.39  mV      extracted model
+X1 step of one DAC pulse b1                         90.1  109.0 129.2 mV      extracted model
+Comparator threshold Vq                             19.5  22.5  26.5  mV      schematic model
+Input-referred white noise (estimate)               16.4  16.7  19.0  nV/rtHz extracted model
+Input-referred noise at 1 kHz, CHOP high (estimate) 45.6  46.3  46.5  nV/rtHz extracted model
+Input-referred noise at 1 kHz, CHOP low (estimate)  121   127   142   nV/rtHz extracted model
+Chopped Gm residual drift, 85 C and 1.32 V, rms     1.61  1.65  2.31  uV      extracted model
+Unstable bits, mean of 100 modelled dies            0.87  0.96  0.96  %       model     model
+Unstable bits, 90th-percentile die                  1.25  1.88  1.88  %       model     model
+Unstable bits, worst modelled die                   1.88  2.50  2.50  %       model     model
+Dies with 10 or more unstable bits                  0     0     0     %       model     model
+Unstable bits with CHOP low, mean of 100 dies       2.71  2.78  2.79  %       model     model
+Dies with 10 or more unstable bits, CHOP low        36    36    40    %       model     model
+Bits read differently with CHOP high and low        5.39  5.71  6.07  %       model     model
+Model against transistors, 2 mV cell                0     0     0     cycles  model     model
+Model against transistors, 0.05 mV cell             0     1     2     cycles  model     model
+Mean periods per bit over the array                 7.71  8.07  8.83  cycles  model     model
+Wake-up to a valid key, longest conversions               132.5       us      RTL       logic
+Routing violations of the control logic                   0                   OpenROAD  flow
+Setup slack, slow and fast corners, 5% derate       8.16        9.37  ns      OpenROAD  flow
+Hold slack, slow and fast corners, 5% derate        0.296       0.081 ns      OpenROAD  flow
+Logic power, worse corner, 16 columns                           2.02  mW      OpenROAD  flow
+=================================================== ===== ===== ===== ======= ========= ==============
 
 The unstable-bit count is an estimate: the model's noise comes from .noise of the converting front end, because
 ngspice has no periodic noise analysis and its devices are silent in transient, and its flicker part is integrated
-from 1/(10 years). Each corner's figure is the mean over 100 modelled dies, each enrolled at 27 C and 1.2 V and
-evaluated 100 times at each of 0 C and 85 C with 1.08 V and 1.32 V. The design notes give its sources and its
-sensitivity to the flicker's lowest frequency.
+from 1/(10 years). With CHOP high the Gm's own flicker is left out of that spectrum, and the columns take the
+residual offset of 24 chopped Gm copies. Each corner's figure is the mean over 100 modelled dies, each enrolled at
+27 C and 1.2 V and evaluated 100 times at each of 0 C and 85 C with 1.08 V and 1.32 V. The design notes give its
+sources and its sensitivity to the flicker's lowest frequency. The highest mean, 0.96% at tt, lies close to the
+1% of the project row.
+
+A drift run of the whole chopped readout outside CI (schematic front end, 6 dies) moved the residual of 4 of them
+by -85 to -116 uV at 85 C and 1.08 V, which the model's Gm copies do not see, so the unstable bits above are
+optimistic at that limit until its cause is found (design notes).
+
+The chopped Gm's residual offset in the offset bench (30 uV sigma, extracted front end) is larger than that of the
+model's copies (9.2 uV at tt), which feed a 0 V virtual ground: the readout's residual also holds int1's own
+offset carried across by the Gm's output capacitance at each toggle.
 
 Bridge cell and entropy
 -----------------------
@@ -150,12 +175,17 @@ Run                                               Sigma   Source
 ================================================= ======= ==================================================
 Bridge cell alone, 300 samples at tt              2.65 mV schematic, ``make mismatch`` (design notes)
 Bridge cell from its column source, 30 samples    3.10 mV schematic, CI run (bridge_cell)
-Bridge output in the offset bench, 30 samples     2.90 mV schematic cell, CI run (offset)
-Model bench bridge copies at tt, 160 cells        2.76 mV schematic cell, CI run (model)
+Bridge output in the offset bench, 30 samples     2.15 mV schematic cell, CI run (offset)
+Model bench bridge copies at tt, 160 cells        2.61 mV schematic cell, model run on b30d9e6
 ================================================= ======= ==================================================
 
-The readout's input-referred offset sigma is 0.395 mV over the same 30 samples (extracted front end), or
-0.136 of the bridge sigma, against the specification's 0.35.
+The chopped readout's residual offset sigma is 30.2 uV over the same 30 samples (extracted front end), or 0.014 of
+the bridge sigma, against the specification's 0.35. Unchopped it was 0.395 mV, or 0.136 (CI run on 99cdc2b).
+
+The kit's mismatch model of rppd varies sheet resistance, width and length, but not the temperature coefficient,
+so the bridge's own drift that the model bench simulates is a lower bound. Its 160 bridge copies at the five
+conditions change their dV over the bridge voltage almost wholly by a scale that every cell shares (0.8% at 85 C and
+1.32 V at tt), which moves no sign, and by 0.31 uV rms of their own.
 
 Area
 ----
@@ -165,7 +195,7 @@ Part of one column                          Area      Source
 =========================================== ========= ====================================================
 gm_fc                                       3114 um2  drawn, 40.1 x 77.7 um
 int1                                        3653 um2  drawn, 78.0 x 46.8 um
-int2, comparators, DAC and clock_gen        5100 um2  estimate
+int2, comparators, DAC, clock_gen, choppers 5100 um2  estimate
 bias_gen                                    3600 um2  estimate, mostly its 2 pF of cap_cmim
 column_source and 20 bridge cells           2500 um2  estimate
 Share of the row drivers and logic header   120 um2   estimate
@@ -174,15 +204,16 @@ One column                                  23800 um2 sum, or about 0.38 mm2 for
 =========================================== ========= ====================================================
 
 The estimates take each block's device and cap_cmim area from its schematic and scale it by 2.5, between the
-ratios of the two drawn cells (2.2 for gm_fc, 2.7 for int1).
+ratios of the two drawn cells (2.2 for gm_fc, 2.7 for int1). The choppers' 4.5 um2 of gate and clock_gen's chop path
+add under 50 um2 at that ratio, within the rounding of the estimate.
 
 Energy of one key rebuild
 -------------------------
 
 A rebuild draws the readouts' and columns' power, 16 times 0.87 mW at tt (column bench, extracted), and the
-logic's 2.27 to 3.48 mW (flow's power report at slow and fast, with OpenSTA's default activity). The modelled die of
-``tests/cases/logic/all.txt``, every column on, rebuilds in 27.45 us, so one key takes 0.44 to 0.48 uJ. The
-longest rebuild, every cell at 128 periods, takes 132.5 us and 2.1 to 2.3 uJ. The bias source and the clock are the
+logic's 2.02 mW (flow's power report at the worse of slow and fast, with OpenSTA's default activity). The modelled
+die of ``tests/cases/logic/all.txt``, every column on, rebuilds in 29.75 us, so one key takes 0.48 uJ. The longest
+rebuild, every cell at 128 periods, takes 132.5 us and 2.1 uJ. The bias source and the clock are the
 system's and are not counted.
 
 Curves

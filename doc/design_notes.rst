@@ -100,6 +100,15 @@ start to conduct. The last chop edge comes 0.6 to 1.2 ns after the CLK rise.
 - The chop path adds 17 nA to clock_gen's power-down current at ff_hot, after en was stacked into the phase gates
   and the drivers shared their header (26 nA before).
 
+The readout's residual offset, from 30 samples of the offset bench with the extracted front end (CI run on
+e19796e, measured again by the offset_post.py of the final revision), has a sigma of 30.2 uV and a mean of +12.1 uV,
+against 20 uV in the plan's budget. The model bench's
+chopped Gm copies, which feed a 0 V virtual ground, give 8 to 10 uV over the corners, and the chopper bench puts
+the output chopper's injection mismatch at about 2 uV and the input chopper's at 2.0 uV sigma. The rest is int1's
+own offset carried across by the Gm's output capacitance at each toggle, which the copies leave out; it was not
+simulated apart. The copies' residual drifts by 0.9 to 4.2 uV rms at the four limits over the three corners,
+within the plan's 5 uV.
+
 The chopped Gm loses gain at every toggle, because the Gm's gates are recharged from the bridge through the input
 chopper and the fold nodes reverse their signal swing. The model bench's loop deck gives u_fs = 5.34 mV at tt
 against 4.44 mV unchopped, so a 0.5 mV cell takes 11 periods instead of 10. No sign moves.
@@ -107,11 +116,18 @@ against 4.44 mV unchopped, so a 0.5 mV cell takes 11 periods instead of 10. No s
 The decimator's reset now falls half a period before the rising edge at which a conversion starts to count, so
 ``bridgekey/trace.py`` drops the first rising edge after each release, as the decimator does.
 
-The offset bench's charge balance reads X1 whole periods after each release, at the release's own delay after a
-falling edge, where the chopped Gm's offset charge is the same as at the release. Its first cut read X1 before a
-rising edge, on the peak of the offset's triangle, and a synthetic trace with a 1.4 mV Gm offset caught that. It
-also took b1 from X1's slope in the first 20 ns, before the first toggle, which over-read b1 by the chop's gain
-loss (137 against 106 mV on one tt sample); b1 now comes from the X1 step of each phase's first whole period.
+The offset bench's charge balance needs X1 where the chopped Gm's offset charge is known:
+
+- Its first cut read X1 before a rising edge, on the peak of the offset's triangle, and a synthetic trace with a
+  1.4 mV Gm offset caught that.
+- The second read X1 at the release's own delay after a falling edge, where the triangle is as at the release. At
+  85 C and 1.08 V that instant fell inside the end of a DAC pulse, with X1 still settling (+81 mV in one trace).
+- It now reads X1 just before the last two counted rising edges, on opposite peaks of the triangle, long after
+  each DAC pulse. Their mean is X1 at the falling edge between them, less half the DAC pulse of the last vote but
+  one, which is added back. On the CI run's 30 traces this moved the residual's sigma from 26.1 to 30.2 uV.
+- It also took b1 from X1's slope in the first 20 ns, before the first toggle, which over-read b1 by the chop's
+  gain loss (137 against 106 mV on one tt sample). b1 now comes from the X1 step of each phase's first whole
+  period.
 
 Simulation rate
 ---------------
@@ -477,6 +493,42 @@ noise keeps the Gm's flicker.
 - With its 64 DC copies, the five chopped runs, two model runs and the transistor cut in a row, the bench took
   16 minutes at tt. The DC copies are now 8, the loop deck runs beside the transistor cut, and the two modes run
   in two processes.
+
+Residual drift of the whole readout
+-----------------------------------
+
+A shorter form of ``make mismatch``'s drift run was made on the chopped readout (``signoff sim
+signoff/bridgekey.toml offset --schematic --corner tt``, 12 seeds at 27 C and 1.2 V, of which the first four,
+run at a low priority beside a CI run, passed the bench's 15-minute limit, and seeds 1 to 6 at each temperature and
+supply limit, on e19796e, measured by the final ``benches/offset_post.py``). Two dies
+(5 and 6) have all five conditions. Their residual moved by 5.9, 5.7 and 6.8 uV rms at 0 C and 1.08 V, 0 C and
+1.32 V, and 85 C and 1.32 V. At 85 C and 1.08 V four of the six dies moved to -85, -115, -116 and -107 uV, while
+their other three limits lay within about 30 uV of each other, and two stayed within 10 uV. In one of them X1 at the
+samples ran away at 1.6 mV a period at that limit against 0.6 mV at 85 C and 1.32 V, so the shift is in the loop,
+not in the reading. The model's chopped Gm copies, which feed a 0 V virtual ground, drift by 0.9 to 4.2 uV, so the
+cause lies outside the Gm and its choppers: int1, its offset carried across by the Gm's output capacitance, the
+release's timing against the chop toggle at low supply, or the clock phases. It was not found in this work, and
+the row ``residual-drift-85c-1v08`` in ``signoff/pending`` says so. A column shifted by 100 uV at one limit flips
+about 3% of its bits there, so the model's unstable bits are optimistic until the cause is found or the model
+takes the whole readout's drift.
+
+Unstable bits with the chopped Gm
+---------------------------------
+
+In the CI run on e19796e the chopped model gave 0.90, 1.04 and 1.07% at tt, ss_cold and ff_hot, and missed the
+project row of at most 1% at the two extreme corners. That run let each cell drift on its own by the bridge
+copies' rms change of dV over the bridge voltage, 9 to 23 uV. The copies' change is almost wholly a scale: at tt,
+from 27 C to 85 C and 1.32 V, 160 copies changed by 0.79% of their own dV with a correlation of 0.9999, and what is
+left is 0.29 uV rms (scratch DC runs of the model bench's bridge copies). A scale moves no sign. The model now adds
+the common scale to the bridge voltage's and drifts each cell by the rest alone. With the cells' drift left out
+altogether, the CI run's ff_hot figures gave 0.79% (a scratch run of the model on the record), and a stop bound of
+T = 8 or 10 gave 0.98 and 1.00% with that drift in, so T stays 6.
+
+After the correction the model bench (``signoff sim`` at each corner on b30d9e6) gives 0.96, 0.87 and 0.88% at tt, ss_cold and
+ff_hot, with none of the dies at 10 or more unstable bits. With CHOP low it gives 2.78, 2.71 and 2.79%, and 36, 39 and 40% of the
+dies at 10 or more. What remains with CHOP high is the white noise and the flicker that chopping leaves, mostly
+the bridge's own, integrated from 1/(10 years). A scratch run of the model over 40 dies, on the unchopped tt record
+with assumed chop figures (flicker cut to 12%, 20 uV of residual), gave 0.90% and 0.52% with no flicker at all.
 
 Unstable bits and the Gm's loads
 --------------------------------

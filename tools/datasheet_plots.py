@@ -292,12 +292,12 @@ def offset_samples(run, name):
 
 
 def offset_histogram(run, out):
-    offsets = offset_samples(run, "offset_mv")
+    offsets = offset_samples(run, "offset_mv") * 1e3
     bridges = offset_samples(run, "bridge_mv")
     if len(offsets) < 3:
         raise PlotError(f"{run}: {len(offsets)} offset samples are too few for a sigma")
     model = model_record(run / "spec" / "model" / "tt" / "model.json")
-    copies = model["offsets"] * 1e3
+    copies = model["offsets"] * 1e6
     bridge_sigma = model["bridge_sigma"] * 1e3
     offset_sigma, copies_sigma, samples_bridge_sigma = (np.std(values, ddof=1) for values in (offsets, copies, bridges))
 
@@ -305,12 +305,12 @@ def offset_histogram(run, out):
     span = max(np.abs(offsets).max(), np.abs(copies).max()) * 1.05
     bins = np.linspace(-span, span, 17)
     left.hist(offsets, bins=bins, density=True, histtype="stepfilled", alpha=0.4,
-              label=f"{len(offsets)} samples, extracted\nfront end, {offset_sigma:.3f} mV")
+              label=f"{len(offsets)} samples, extracted\nfront end, {offset_sigma:.1f} uV")
     left.hist(copies, bins=bins, density=True, histtype="step", linewidth=1.5,
-              label=f"{len(copies)} Gm copies, extracted Gm\nschematic mismatch, {copies_sigma:.3f} mV")
-    left.set_title("Readout offset at tt", fontsize=10)
-    left.set_xlabel("input-referred offset (mV)")
-    left.set_ylabel("density (1/mV)")
+              label=f"{len(copies)} chopped Gm copies,\nextracted Gm, {copies_sigma:.1f} uV")
+    left.set_title("Chopped readout's residual offset at tt", fontsize=10)
+    left.set_xlabel("input-referred residual offset (uV)")
+    left.set_ylabel("density (1/uV)")
     left.legend(loc="upper left", fontsize=7)
 
     span = max(np.abs(bridges).max(), 4 * bridge_sigma)
@@ -328,8 +328,8 @@ def offset_histogram(run, out):
         axes.grid(alpha=0.3)
     save(plot, out / "offset_histogram.png")
 
-    return (f"offset_histogram: offset sigma {offset_sigma:.4f} mV (mean {offsets.mean():+.4f} mV) over "
-            f"{len(offsets)} samples, model Gm copies {copies_sigma:.4f} mV (mean {copies.mean():+.4f} mV) over "
+    return (f"offset_histogram: residual sigma {offset_sigma:.2f} uV (mean {offsets.mean():+.2f} uV) over "
+            f"{len(offsets)} samples, model Gm copies {copies_sigma:.2f} uV (mean {copies.mean():+.2f} uV) over "
             f"{len(copies)}, bridge sigma {samples_bridge_sigma:.4f} mV over {len(bridges)} samples, "
             f"model bridge sigma {bridge_sigma:.4f} mV")
 

@@ -1,4 +1,4 @@
-model offset: DC null of many Gm copies and the outputs of many bridge cells, each with its own mismatch draw
+model offset: DC null of Gm copies for their transconductance and the outputs of many bridge cells, each with its own mismatch draw
 * Each copy is fed its bias as bias_gen delivers it (10 uA of 1.4 Mohm) and its summing nodes are tied by a 0 V
 * source, as int1's virtual ground holds them, while the Gm's own CMFB sets their common mode. The source's
 * current is the copy's differential output current, and two input points give its null. copies.spice, which the

@@ -4,7 +4,7 @@ bridgekey is a readout macro on IHP SG13G2 for a 16 x 20 array of rppd resistor-
 320-bit physical unclonable key within 150 us of wake-up. Each column has its own readout, a second-order incremental
 delta-sigma converter used as a precision comparator, and all 16 columns convert in parallel, one row at a time. A
 column stops as soon as the sign of its double sum is certain, so a strong cell takes 4 to 7 clock periods and a
-0.5 mV cell 10 to 11.
+0.5 mV cell 10 to 12. The Gm is chopped once a clock period, so its offset, drift and flicker noise leave the key.
 
 Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rhigh resistors and cap_cmim
 capacitors. The Gm and the first integrator are drawn by a short klayout.db script, and their extraction is
@@ -20,60 +20,92 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
    |        | TOP                   | ROW[19:0]                          |
    |        +---------------> bridge_cell x20 --> SPL/SNL                |
    |   readout (one per column)                      |                   |
-   |   gm_fc --SUMP/N--> int1 --X1--> int2 --X2--> strongarm x2 --> UP/DN --> bridgekey_ctrl
-   |               ^                    (X1 fed forward)                 |   (16 decimators,
-   |               +------- dac_rz (three-level RZ current) <-----------+    one sequencer)
+   |   chopper --> gm_fc --> chopper --SUMP/N--> int1 --X1--> int2 --X2--> strongarm x2 --> UP/DN
+   |      ^  ch1, ch2 from clock_gen  ^  ^                  (X1 fed forward)          |       |
+   |                                     +------- dac_rz (three-level RZ current) <--+   bridgekey_ctrl
+   |                                                                                      (16 decimators,
+   |                                                                                       one sequencer)
 ```
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on revision 99cdc2b in a clean clone. gm_fc and
-int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
-blocks are schematics with estimated wire loads. Model figures come from `bridgekey/model.py` with the figures of
-block simulations at each corner, and its noise is an estimate from .noise. The worst value is over the corners tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is
-in `signoff/` and `signoff/pending`, and `doc/datasheet.rst` gives the minimum and maximum of each.
+The circuit figures below come from the `signoff run` that `.ci/run` made on revision e19796e in a clean clone; the
+offset bench's were measured again from that run's traces by the final `benches/offset_post.py`, which reads X1 where
+the DAC has settled (design notes). The model's figures come from `signoff sim signoff/bridgekey.toml model` at each corner on revision b30d9e6, which
+differs from e19796e only in how the model takes the bridge cells' drift (design notes); the CI run on e19796e
+missed the row unstable_bits_chopped there with 1.07% at ff_hot. gm_fc and int1 are drawn, and every bench that
+holds them simulates their extracted layout (capacitance only); the other blocks are schematics with estimated
+wire loads. Model figures come from `bridgekey/model.py` with the figures of block simulations at each corner, and
+its noise is an estimate from .noise. Every figure is taken with CHOP high unless it says otherwise. The worst
+value is over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full
+list of rows and their state is in `signoff/` and `signoff/pending`, and `doc/datasheet.rst` gives the minimum and
+maximum of each.
 
 | Figure | tt | Worst, corner | Limit | Bench |
 |---|---|---|---|---|
 | Wrong bits, +0.5 mV and -0.5 mV test cells | 0 | 0 | 0 | `column` |
-| Cycles to decision, slower 0.5 mV cell | 10 | 11, ff_hot | 128 | `column` |
+| Cycles to decision, slower 0.5 mV cell | 11 | 12, ff_hot | 128 | `column` |
 | Enable to the first correct bit, 2 mV cell | 1.85 us | 1.90 us, ff_hot | 5 us | `column` |
 | Wrong bits, whole column of 20 cells | 0 | | 0 | `column_word` (tt only) |
+| Wrong bits of the column bench's cells, CHOP low | 0 | | 0 | `column` (tt only) |
 | Active power, one readout and its column | 0.87 mW | | 2 mW | `column` (tt only) |
-| Power-down current, one readout and its column | 0.009 uA | 0.28 uA, ff_hot | 1 uA | `powerdown` (schematic) |
+| Power-down current, one readout and its column | 0.009 uA | 0.30 uA, ff_hot | 1 uA | `powerdown` (schematic) |
 | UP and DN held low in power-down | yes | yes | yes | `powerdown` (schematic) |
-| Readout offset sigma, 30 samples | 0.395 mV | | | `offset` |
-| Bridge output sigma, same samples | 2.90 mV | | | `offset` |
-| Offset over bridge sigma | 0.136 | | 0.35 | `offset` |
+| Chopped readout's residual offset, sigma of 30 samples | 30.2 uV | | | `offset` |
+| The same, mean | +12.1 uV | | | `offset` |
+| Bridge output sigma, same samples | 2.15 mV | | | `offset` |
+| Residual offset over bridge sigma | 0.014 | | 0.35 | `offset` |
 | Bridge cell sigma, 30 samples | 3.10 mV | | | `bridge_cell` (schematic) |
+| Chop phases' break before make | 0.33 ns | 0.25 ns, ff_hot | at least 0.1 ns | `chopper` (schematic) |
+| Chop toggle after the CLK rise | 0.81 ns | 1.21 ns, ss_cold | 2 ns | `chopper` (schematic) |
 | int1 phase margin | 84.5 deg | 80.5 deg, ff_hot | 55 deg | `frontend_loops` |
 | int1 output common-mode phase margin | 60.7 deg | 58.2 deg, ss_cold | 45 deg | `frontend_loops` |
 | Gm common-mode phase margin | 72.0 deg | 67.1 deg, ss_cold | 45 deg | `frontend_loops` |
 | int2 phase margin | 73.3 deg | 70.4 deg, ff_hot | 55 deg | `int2_loops` (schematic) |
 | int2 output common-mode phase margin | 79.6 deg | 79.4 deg, ss_cold | 45 deg | `int2_loops` (schematic) |
-| Unstable bits, 100 evaluations at each limit after enrolment at 27 C and 1.2 V | 2.54% | 2.71%, ff_hot | 3% (1.5% at tt, stretch) | `model` (model) |
-| Model against transistors, cycles of a 2 mV cell | 0 | 0, tt | 2 | `model` |
-| Mean cycles per bit over the array | 7.58 | 8.24, ff_hot | 64 (stretch) | `model` (model) |
+| Unstable bits, mean of 100 dies, 100 evaluations at each limit after enrolment at 27 C and 1.2 V | 0.96% | 0.96%, tt | 3%, 1% (project), 1.5% at tt (stretch) | `model` (model) |
+| The same, 90th-percentile die and worst die | 1.88%, 2.50% | 1.88%, tt, 2.50%, tt and ff_hot | | `model` (model) |
+| Dies with 10 or more unstable bits | 0% | 0% | 5% (project) | `model` (model) |
+| Unstable bits with CHOP low, mean and dies with 10 or more | 2.78%, 36% | 2.79%, 40%, ff_hot | | `model` (model) |
+| Bits that read differently with CHOP high and low | 5.7% | 6.1%, ff_hot | | `model` (model) |
+| Model against transistors, cycles of a 2 mV cell | 0 | 0 | 2 | `model` |
+| Model against transistors, cycles of a 0.05 mV cell | 1 | 2, ff_hot | 4 (project) | `model` |
+| Model against transistors, largest gap of the running sums of decisions | 1 | 1 | 2 (project) | `model` |
+| Mean cycles per bit over the array | 8.07 | 8.83, ff_hot | 64 (stretch) | `model` (model) |
 | Failed checks of the logic testbench around the model | 0 | | 0 | `logic` (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | 0 | `logic` (RTL in Icarus) |
 | Wake-up to a valid key, every cell at its longest conversion | 132.5 us | | 150 us | `logic` (RTL in Icarus) |
 | Routing violations of the control logic | 0 | | 0 | `flow` (OpenROAD) |
-| Setup slack at slow and at fast, 5% derate | 7.87 ns, 12.10 ns | | 0 ns | `flow` (OpenROAD) |
-| Hold slack at slow and at fast, 5% derate | 0.342 ns, 0.099 ns | | 0 ns | `flow` (OpenROAD) |
+| Setup slack at slow and at fast, 5% derate | 8.16 ns, 9.37 ns | | 0 ns | `flow` (OpenROAD) |
+| Hold slack at slow and at fast, 5% derate | 0.296 ns, 0.081 ns | | 0 ns | `flow` (OpenROAD) |
 
-The stretch row unstable_bits_typical (1.5% at tt) is not met: the model gives 2.54% there, and the design notes
-show why a larger Gm or chopping would be needed. Stretch rows gate nothing, so it is not in `signoff/pending`.
+The Gm is chopped once a clock period, and the integrators are released at a falling edge, where int2 samples and
+the comparators fire, so the Gm's offset charge on X1 is zero at every sample (design notes, "Chop timing"). The
+readout's residual offset falls from 0.395 mV (sigma, unchopped, CI run on 99cdc2b) to 30 uV, and the model's
+unstable bits from 2.5 to 2.7% to the figures above. The drift of the Gm's residual over the four temperature and supply
+limits, from the model bench's 24 chopped Gm copies, is 0.9 to 4.2 uV rms; those copies hold the Gm and its choppers
+into a 0 V virtual ground, so their residual (9.2 uV sigma at tt) leaves out the part that int1's own offset makes
+through the Gm's output capacitance, which the offset bench's 30 uV holds. The chopped Gm loses gain at each
+toggle, so u_fs is 5.3 mV at tt against 4.4 mV unchopped, and a 0.5 mV cell takes one period more.
+
+Open: a drift run of the whole chopped readout (offset bench, schematic front end, 8 dies at tt and 6 at each
+limit, outside CI) moved the residual of 4 of the 6 dies by -85 to -116 uV at 85 C and 1.08 V, while the other
+three limits moved it by 6 to 7 uV rms. The model's chopped Gm copies do not see this, so the model's unstable
+bits above are optimistic until its cause is found. It stands in `signoff/pending` (design notes, "Residual drift
+of the whole readout").
+
 The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
-measure +2.01, +0.50 and -0.50 mV there (0.49 mV at ss_cold, 0.50 mV at ff_hot). The power figure covers the
-column's own supply and 1/16 of the row drivers' supply. The flow's power report puts the whole control logic at
-3.48 mW at its fast corner, or 218 uW a column, beside the 0.87 mW of each readout and
-its column. The extracted netlist draws its mismatch in another order than the schematic, so the 30 offset samples
-are other dies than the schematic's seeds 1 to 30. Thirty samples give a sigma only to about a fifth; the mismatch
-record of `make mismatch` (schematic, before the Gm's loads were changed to W/L 0.5, 120 loop samples and 300
-bridge cells) gives an offset sigma of 0.481 mV (0.435 to 0.539 mV at 90% confidence), a bridge sigma of 2.81 mV
-and a ratio of 0.171 (0.147 to 0.199). Every block's shortest bench was also run at the crossings of the ranges
-(`doc/crossings.rst`), before the loads changed.
+measure +1.93, +0.48 and -0.48 mV there through the input chopper (0.46 mV at ss_cold, 0.48 mV at ff_hot). The
+power figure covers the column's own supply and 1/16 of the row drivers' supply. The flow's power report puts the
+whole control logic at 2.02 mW at its fast corner with OpenSTA's default activity, or 126 uW a column, beside the
+0.87 mW of each readout and its column. The extracted netlist draws its mismatch in another order than the
+schematic, so the 30 offset samples are other dies than the schematic's seeds 1 to 30, and thirty samples give a
+sigma only to about a fifth: the bridge sigma of these 30 (2.15 mV) lies below the 2.65 to 2.81 mV of the mismatch
+record. That record (`make mismatch`, schematic, before the Gm's loads changed to W/L 0.5 and before chopping,
+120 loop samples and 300 bridge cells) gave an unchopped offset sigma of 0.481 mV and a ratio of 0.171; it was not
+rerun for the chopped readout, whose drift record here is a shorter run of 8 dies at tt and 6 at the four limits
+(design notes). Every block's shortest bench was run at the crossings of the ranges (`doc/crossings.rst`) before
+the loads changed; of the chopped readout only the `chopper` bench has been run there.
 
 ### Drawn cells
 
@@ -92,25 +124,27 @@ Gm's loads are 1.4/2.8 um since the model's unstable-bit count missed its limit 
 
 ### Run times
 
-Each bench's time in the CI run, on 8 cores shared by up to 8 runs at once. The whole of `.ci/run` took 33
-minutes. For its first ten minutes that run shared the machine with the end of the run before it, which on its own
-had taken column 6 to 7 minutes and powerdown 4 to 5.
+Each bench's time in the CI run on e19796e, on 8 cores shared by up to 8 runs at once and, at a low priority, by a
+mismatch run and the chopper's crossings outside CI. The whole of `.ci/run` took 44.7 minutes, against the
+30-minute aim: column_word alone takes 30 minutes, and the planted faults, which run after every row, 8.4.
 
 | Bench | Time a run |
 |---|---|
-| `column_word` | 25 min |
-| `column` | 9 min |
-| `model` | 6 min |
-| `flow` | 8 min |
-| `offset` | 2.4 to 3.4 min a sample, 30 samples |
-| `powerdown` | 7 min |
-| `logic` | 28 s |
+| `column_word` | 29.7 min |
+| `column` | 7.5 min, and 8.2 min with CHOP low |
+| `model` | 14.2 to 14.4 min |
+| `flow` | 12 min |
+| `offset` | 2.8 to 4.3 min a sample, 30 samples |
+| `powerdown` | 6.3 to 6.5 min |
+| `chopper` | 5.6 to 5.7 min |
+| `logic` | 1 min |
 | `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s |
 
 The sign-off runs its benches in the order of the rows, so the model and flow benches start only once the offset
 samples have been handed out. The planted faults run after every row, and the model fault reruns the model bench,
-which is why that fault is judged at typical alone. The model bench runs its transistor cut beside its block
-simulations, two ngspice runs of one thread each.
+which is why that fault is judged at typical alone. The model bench runs its transistor cut and its loop deck
+beside its other block simulations, three ngspice runs of one thread each, and its two CHOP modes in two
+processes.
 
 ## Using it
 
@@ -120,7 +154,8 @@ the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest
 module as `$PYTHON_EXE`. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-- `make` builds the logic and runs one column at typical, and prints each cell's bit, dV and cycles to decision.
+- `make` builds the logic, draws gm_fc and int1, and runs one column at typical, and prints each cell's bit, dV and
+  cycles to decision. Every target that simulates the drawn cells draws them first.
 - `make test` runs the Python and RTL tests, then `signoff run` on each configuration in `signoff/`. This is the
   command that CI runs.
 - `make layout` draws gm_fc and int1 into `build/gds/` with KLayout's Python module (`$PYTHON_EXE`), and
@@ -141,7 +176,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file: bridge_cell, column_source, row_driver, gm_fc, int1, int2, strongarm, dac_rz, clock_gen, bias_gen, logic_switch |
+| `cells/` | one leaf block a file: bridge_cell, column_source, row_driver, chopper, gm_fc, int1, int2, strongarm, dac_rz, clock_gen, bias_gen, logic_switch |
 | `levels/` | readout and column, which instantiate the leaves and are included by the benches |
 | `benches/` | ngspice decks and the scripts that read their waveforms; `benches/model/` holds the model bench's block decks |
 | `layout/` | the klayout.db script that draws gm_fc and int1, and the script that plots them |
