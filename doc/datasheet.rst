@@ -161,8 +161,8 @@ by -85 to -116 uV at 85 C and 1.08 V, which the model's Gm copies do not see, so
 optimistic at that limit until its cause is found (design notes).
 
 The chopped Gm's residual offset in the offset bench (30 uV sigma, extracted front end) is larger than that of the
-model's copies (9.2 uV at tt), which feed a 0 V virtual ground: the readout's residual also holds int1's own
-offset carried across by the Gm's output capacitance at each toggle.
+model's copies (9.2 uV at tt), which feed a 0 V virtual ground and so leave out int1 and what its own offset
+makes through the Gm's output capacitance at each toggle, the likely rest; that part was not simulated apart.
 
 Bridge cell and entropy
 -----------------------

@@ -90,7 +90,8 @@ to show for it.
 clock_gen latches CHOP while EN is low and divides CLK by two with a master-slave flip-flop of clocked gates, held
 in its ch1 state while EN is low or the latched mode is low. Each phase waits for the other's inverse, so the
 switch sets break before they make: 0.25 ns at ff_hot to 0.51 ns at ss_cold, measured where the input switches
-start to conduct. The last chop edge comes 0.6 to 1.2 ns after the CLK rise.
+start to conduct. The last chop edge comes 0.6 to 1.2 ns after the CLK rise (``chopper`` bench, CI run on
+e19796e, schematic). The failures below were met in scratch runs of the same bench and of a power-down deck.
 
 - A flip-flop of transmission gates fought itself in power-down, where clock_n and clock_p both sit high and open
   both latches. Clocked gates with a local inverse of clock_n rest in their CLK-low state instead.
@@ -104,14 +105,15 @@ The readout's residual offset, from 30 samples of the offset bench with the extr
 e19796e, measured again by the offset_post.py of the final revision), has a sigma of 30.2 uV and a mean of +12.1 uV,
 against 20 uV in the plan's budget. The model bench's
 chopped Gm copies, which feed a 0 V virtual ground, give 8 to 10 uV over the corners, and the chopper bench puts
-the output chopper's injection mismatch at about 2 uV and the input chopper's at 2.0 uV sigma. The rest is int1's
-own offset carried across by the Gm's output capacitance at each toggle, which the copies leave out; it was not
-simulated apart. The copies' residual drifts by 0.9 to 4.2 uV rms at the four limits over the three corners,
+the output chopper's injection mismatch at about 2 uV and the input chopper's at 2.0 uV sigma. The copies leave out
+int1 and what its own offset makes through the Gm's output capacitance at each toggle, which is the likely rest; it
+was not simulated apart. The copies' residual drifts by 0.9 to 4.2 uV rms at the four limits over the three corners,
 within the plan's 5 uV.
 
 The chopped Gm loses gain at every toggle, because the Gm's gates are recharged from the bridge through the input
-chopper and the fold nodes reverse their signal swing. The model bench's loop deck gives u_fs = 5.34 mV at tt
-against 4.44 mV unchopped, so a 0.5 mV cell takes 11 periods instead of 10. No sign moves.
+chopper and the fold nodes reverse their signal swing. The model bench's loop deck gives u_fs = 5.31 mV at tt
+(model bench on b30d9e6, extracted front end) against 4.44 mV unchopped (CI run on 99cdc2b), and the column bench
+takes 11 periods for a 0.5 mV cell instead of 10 (CI run on e19796e). No sign moves.
 
 The decimator's reset now falls half a period before the rising edge at which a conversion starts to count, so
 ``bridgekey/trace.py`` drops the first rising edge after each release, as the decimator does.
@@ -506,7 +508,7 @@ supply limit, on e19796e, measured by the final ``benches/offset_post.py``). Two
 their other three limits lay within about 30 uV of each other, and two stayed within 10 uV. In one of them X1 at the
 samples ran away at 1.6 mV a period at that limit against 0.6 mV at 85 C and 1.32 V, so the shift is in the loop,
 not in the reading. The model's chopped Gm copies, which feed a 0 V virtual ground, drift by 0.9 to 4.2 uV, so the
-cause lies outside the Gm and its choppers: int1, its offset carried across by the Gm's output capacitance, the
+cause lies outside the Gm and its choppers as the copies hold them: int1, its offset carried across by the Gm's output capacitance, the
 release's timing against the chop toggle at low supply, or the clock phases. It was not found in this work, and
 the row ``residual-drift-85c-1v08`` in ``signoff/pending`` says so. A column shifted by 100 uV at one limit flips
 about 3% of its bits there, so the model's unstable bits are optimistic until the cause is found or the model
@@ -568,7 +570,9 @@ Control logic around the model
 ------------------------------
 
 ``python3 -m tools.logic_cases`` runs ``bridgekey/model.py`` with the figures of ``tests/cases/model_tt.json`` (a
-copy of the model bench's record at tt) and writes four dies into ``tests/cases/logic/``: every cell at 0 V with no
+copy of the model bench's record at tt; the present copy comes from a ``signoff sim`` run of the chopped readout
+before e19796e, with an earlier cut of clock_gen's chop path, 64 DC copies and each bridge cell drifting on its
+own) and writes four dies into ``tests/cases/logic/``: every cell at 0 V with no
 noise, a die with every column enabled, one with the column mask a5c3, and a die of chosen cells near +-0.5, +-2,
 +-3.8 and +-4.6 mV plus cells whose dV cancels their column's offset, so that the bound, bound-with-run and timeout
 stops all occur. Each file holds every cell's votes, bit and periods and the expected KEY_VALID edge, and the

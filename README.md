@@ -84,8 +84,8 @@ the comparators fire, so the Gm's offset charge on X1 is zero at every sample (d
 readout's residual offset falls from 0.395 mV (sigma, unchopped, CI run on 99cdc2b) to 30 uV, and the model's
 unstable bits from 2.5 to 2.7% to the figures above. The drift of the Gm's residual over the four temperature and supply
 limits, from the model bench's 24 chopped Gm copies, is 0.9 to 4.2 uV rms; those copies hold the Gm and its choppers
-into a 0 V virtual ground, so their residual (9.2 uV sigma at tt) leaves out the part that int1's own offset makes
-through the Gm's output capacitance, which the offset bench's 30 uV holds. The chopped Gm loses gain at each
+into a 0 V virtual ground, so their residual (9.2 uV sigma at tt) leaves out int1 and what its own offset makes
+through the Gm's output capacitance, the likely rest of the offset bench's 30 uV, which was not simulated apart. The chopped Gm loses gain at each
 toggle, so u_fs is 5.3 mV at tt against 4.4 mV unchopped, and a 0.5 mV cell takes one period more.
 
 Open: a drift run of the whole chopped readout (offset bench, schematic front end, 8 dies at tt and 6 at each
