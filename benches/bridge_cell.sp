@@ -7,7 +7,7 @@ ibias vdd ibias 10u
 rbias vdd ibias 20meg                                     ; the system's cascoded mirror
 
 * SOURCE AND CELL
-xbias vdd vss ibias en enb vdd vdd vdd vdd icol vcm vqh vql bias_gen
+xbias vdd vss ibias en enb vdd vdd vdd vdd icol vcm vqh vql vcmg bias_gen
 xsrc vdd vss top icol en enb column_source
 vrow row_sel 0 {vdd}
 xdrow vdd vss row_sel row row_driver

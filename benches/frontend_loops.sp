@@ -23,8 +23,9 @@ vbr bridge 0 0.17                                          ; sense line common m
 * BIAS
 * Each copy gets its bias as bias_gen delivers it, so that the bench holds no block but the drawn Gm and int1:
 * 10 uA sinks of 1.4 Mohm (its outputs move 7% a volt), and vcm at 55/120 of VDD behind the divider's 30 kohm
-* and its 1.35 pF.
+* and its 1.35 pF, and vcmg, the Gm's reference for the summing nodes, at 61.25/120 of VDD behind 30 kohm and 0.34 pF.
 vvcm vcmsrc 0 {vdd*55/120}
+vvcmg vcmgsrc 0 {vdd*61.25/120}
 
 * COPY 1: SUMMING NODES DRIVEN, X1 HELD
 isg1 igm1 0 10u
@@ -33,9 +34,11 @@ isi1 iint11 0 10u
 rsi1 iint11 0 1.4meg
 rcm1 vcmsrc vcm1 30k
 ccm1 vcm1 0 1.35p
+rcg1 vcmgsrc vcmg1 30k
+ccg1 vcmg1 0 0.34p
 xrp1 bridge inp1 0 rppd w=0.5u l=0.9u                     ; 600 ohm, one bridge side
 xrn1 bridge inn1 0 rppd w=0.5u l=0.9u
-xg1 vdd 0 inp1 inn1 sp1 sn1 igm1 vcm1 en enb gm_fc
+xg1 vdd 0 inp1 inn1 sp1 sn1 sp1 sn1 igm1 vcmg1 en enb gm_fc
 xi1 vdd 0 sp1 sn1 xp1 xn1 iint11 vcm1 rst rstb en enb int1
 clp1 xp1 0 150f                                            ; int2's Cs, comparator gates and wiring
 cln1 xn1 0 150f
@@ -55,9 +58,11 @@ isi2 iint12 0 10u
 rsi2 iint12 0 1.4meg
 rcm2 vcmsrc vcm2 30k
 ccm2 vcm2 0 1.35p
+rcg2 vcmgsrc vcmg2 30k
+ccg2 vcmg2 0 0.34p
 xrp2 bridge inp2 0 rppd w=0.5u l=0.9u
 xrn2 bridge inn2 0 rppd w=0.5u l=0.9u
-xg2 vdd 0 inp2 inn2 sp2 sn2 igm2 vcm2 en enb gm_fc
+xg2 vdd 0 inp2 inn2 sp2 sn2 sp2 sn2 igm2 vcmg2 en enb gm_fc
 xi2 vdd 0 sp2 sn2 xp2 xn2 iint12 vcm2 rst rstb en enb int1
 clp2 xp2 0 150f
 cln2 xn2 0 150f
@@ -77,9 +82,11 @@ isi3 iint13 0 10u
 rsi3 iint13 0 1.4meg
 rcm3 vcmsrc vcm3 30k
 ccm3 vcm3 0 1.35p
+rcg3 vcmgsrc vcmg3 30k
+ccg3 vcmg3 0 0.34p
 xrp3 bridge inp3 0 rppd w=0.5u l=0.9u
 xrn3 bridge inn3 0 rppd w=0.5u l=0.9u
-xg3 vdd 0 inp3 inn3 sp3 sn3 igm3 vcm3 en enb gm_fc
+xg3 vdd 0 inp3 inn3 sp3 sn3 sp3 sn3 igm3 vcmg3 en enb gm_fc
 xi3 vdd 0 sp3 sn3 xp3 xn3 iint13 ref3 rst rstb en enb int1
 clp3 xp3 0 150f
 cln3 xn3 0 150f
@@ -98,9 +105,11 @@ isi4 iint14 0 10u
 rsi4 iint14 0 1.4meg
 rcm4 vcmsrc vcm4 30k
 ccm4 vcm4 0 1.35p
+rcg4 vcmgsrc vcmg4 30k
+ccg4 vcmg4 0 0.34p
 xrp4 bridge inp4 0 rppd w=0.5u l=0.9u
 xrn4 bridge inn4 0 rppd w=0.5u l=0.9u
-xg4 vdd 0 inp4 inn4 sp4 sn4 igm4 vcm4 en enb gm_fc
+xg4 vdd 0 inp4 inn4 sp4 sn4 sp4 sn4 igm4 vcmg4 en enb gm_fc
 xi4 vdd 0 sp4 sn4 xp4 xn4 iint14 ref4 rst rstb en enb int1
 clp4 xp4 0 150f
 cln4 xn4 0 150f
@@ -119,13 +128,15 @@ isi5 iint15 0 10u
 rsi5 iint15 0 1.4meg
 rcm5 vcmsrc vcm5 30k
 ccm5 vcm5 0 1.35p
+rcg5 vcmgsrc vcmg5 30k
+ccg5 vcmg5 0 0.34p
 xrp5 bridge inp5 0 rppd w=0.5u l=0.9u
 xrn5 bridge inn5 0 rppd w=0.5u l=0.9u
-xg5 vdd 0 inp5 inn5 sp5 sn5 igm5 ref5 en enb gm_fc
+xg5 vdd 0 inp5 inn5 sp5 sn5 sp5 sn5 igm5 ref5 en enb gm_fc
 xi5 vdd 0 sp5 sn5 xp5 xn5 iint15 vcm5 rst rstb en enb int1
 clp5 xp5 0 150f
 cln5 xn5 0 150f
-lref5 vcm5 ref5 1meg
+lref5 vcmg5 ref5 1meg
 cref5 ref5 dref5 1
 vdref5 dref5 0 dc 0 ac 1
 csp5 sp5 gsp5 1
@@ -140,13 +151,15 @@ isi6 iint16 0 10u
 rsi6 iint16 0 1.4meg
 rcm6 vcmsrc vcm6 30k
 ccm6 vcm6 0 1.35p
+rcg6 vcmgsrc vcmg6 30k
+ccg6 vcmg6 0 0.34p
 xrp6 bridge inp6 0 rppd w=0.5u l=0.9u
 xrn6 bridge inn6 0 rppd w=0.5u l=0.9u
-xg6 vdd 0 inp6 inn6 sp6 sn6 igm6 ref6 en enb gm_fc
+xg6 vdd 0 inp6 inn6 sp6 sn6 sp6 sn6 igm6 ref6 en enb gm_fc
 xi6 vdd 0 sp6 sn6 xp6 xn6 iint16 vcm6 rst rstb en enb int1
 clp6 xp6 0 150f
 cln6 xn6 0 150f
-lref6 vcm6 ref6 1meg
+lref6 vcmg6 ref6 1meg
 cref6 ref6 gref6 1
 vgref6 gref6 0 0
 csp6 sp6 dsp6 1

@@ -6,7 +6,7 @@ venb enb 0 0
 iref vdd ibias 10u
 rref vdd ibias 20meg                                       ; the system's cascoded mirror
 cref vdd ibias 0.8p
-xbias vdd 0 ibias en enb vdd vdd iint2 vdd vdd vcmb vqh vql bias_gen
+xbias vdd 0 ibias en enb vdd vdd iint2 vdd vdd vcmb vqh vql vcmg bias_gen
 
 * PHASES HELD IN TRANSFER
 vp1 p1 0 0

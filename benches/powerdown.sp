@@ -26,17 +26,17 @@ rclock clk_src clk 100
 vsel sel_off 0 0
 
 * READOUT, BLOCK BY BLOCK
-xbias vdd_bias vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
+xbias vdd_bias vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql vcmg bias_gen
 xclk vdd_clk vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd_src vss top icol en enb column_source
 xchi vss spl snl gip gin ch1 ch2 chopper w=4u l=0.13u
-xgm vdd_gm vss gip gin gop gon igm vcm en enb gm_fc
+xgm vdd_gm vss gip gin gop gon sump sumn igm vcmg en enb gm_fc
 xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u
 xint1 vdd_int1 vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
 xint2 vdd_int2 vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
 xcmpu vdd_cmp vss ck x2p x2n x1p x1n vqh vql up upb en strongarm
 xcmpd vdd_cmp vss ck x2n x2p x1n x1p vqh vql dn dnb en strongarm
-xdac vdd_dac vss sump sumn up dn p1 idac vcm en enb dac_rz
+xdac vdd_dac vss sump sumn up dn p1 idac vcmg en enb dac_rz
 xdrst vdd_rst vss sel_off rst row_driver
 xdrstb vdd_rst vss sel_off rstb row_driver
 

@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql
+.subckt bias_gen vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql vcmg
 * reference diode
 xmref ibias ibias sref vss sg13_lv_nmos w=4u l=2u      ; 10 uA; long for matching and output resistance
 xsref sref en vss vss sg13_lv_nmos w=2u l=0.13u         ; series cut-off, about 30 ohm on, minimum length for a real off state
@@ -18,7 +18,8 @@ xso5 s5 en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * common-mode and threshold divider
 xsdt vdd enb dt vdd sg13_lv_pmos w=2u l=0.13u           ; top cut-off, a few ohm against 62 kohm
-xrt dt vqh vss rhigh w=0.5u l=19.2u                     ; 62.5 kohm: 25 of 48 units of 2.5 kohm
+xrt dt vcmg vss rhigh w=0.5u l=18.04u                   ; 58.75 kohm, so the divider stays 120 kohm
+xrg vcmg vqh vss rhigh w=0.5u l=1.059u                  ; 3.75 kohm: vcmg = 0.51 VDD for the summing nodes, 62.5 mV above vcm at 1.2 V
 xrh vqh vcm vss rhigh w=0.5u l=0.673u                   ; 2.5 kohm: vqh = vcm + 25 mV at 10 uA
 xrl vcm vql vss rhigh w=0.5u l=0.673u                   ; 2.5 kohm: vql = vcm - 25 mV
 xrb vql db vss rhigh w=0.5u l=16.1u                     ; 52.5 kohm: vcm = 22/48 of VDD, 0.55 V at 1.2 V
@@ -26,4 +27,5 @@ xsdb db en vss vss sg13_lv_nmos w=2u l=0.13u            ; bottom cut-off
 xcvcm vcm vss cap_cmim w=30u l=30u                      ; 1.35 pF holds vcm against switched-capacitor kicks
 xcvqh vqh vss cap_cmim w=15u l=15u                      ; 0.34 pF against comparator kickback
 xcvql vql vss cap_cmim w=15u l=15u                       ; as vqh
+xcvcmg vcmg vss cap_cmim w=15u l=15u                    ; 0.34 pF against the DAC's dump and the chopper's edges
 .ends bias_gen

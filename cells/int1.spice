@@ -34,10 +34,10 @@ xc1p x1p sump cap_cmim w=18.2u l=18.2u                    ; 0.5 pF, b1 = 0.1 V p
 xc1n x1n sumn cap_cmim w=18.2u l=18.2u
 
 * COMMON-MODE FEEDBACK
-xmc1 cm x1p ct vss sg13_lv_nmos w=4u l=1u                 ; input pair density, so both tails sit at the same voltage
-xmc2 cm x1n ct vss sg13_lv_nmos w=4u l=1u
-xmc3 cr vcm ct vss sg13_lv_nmos w=4u l=1u
-xmc4 cr vcm ct vss sg13_lv_nmos w=4u l=1u
+xmc1 cm x1p ct vss sg13_lv_nmos w=12u l=1u ng=3           ; weak inversion, so ct leaves the tail 60 mV at 0 C and 1.08 V
+xmc2 cm x1n ct vss sg13_lv_nmos w=12u l=1u ng=3
+xmc3 cr vcm ct vss sg13_lv_nmos w=12u l=1u ng=3
+xmc4 cr vcm ct vss sg13_lv_nmos w=12u l=1u ng=3
 xmcd cm cm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2          ; sense diode, 5 uA
 xmcr cr cr vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2          ; reference diode, 5 uA
 xmcu cm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; pull-ups in power-down

@@ -11,7 +11,7 @@ vss vss 0 0
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
-vvcm vcm 0 {vdd*55/120}
+vvcm vcm 0 {vdd*61.25/120}
 vcmin incm 0 0.17
 
 * CHOP PHASES
@@ -31,7 +31,7 @@ rch2 ch2 c2 100
 cw_c1 c1 vss 40f
 cw_c2 c2 vss 40f
 xchi vss sp sn gip gin c1 c2 chopper w=4u l=0.13u
-xgm vdd vss gip gin gop gon igm vcm en enb gm_fc
+xgm vdd vss gip gin gop gon sump sumn igm vcm en enb gm_fc
 xcho vss gop gon sump sumn c1 c2 chopper w=2u l=0.3u
 vnull sump sumn 0
 fcharge 0 charge vnull 1

@@ -40,17 +40,17 @@ xdup vdd vss up_sel up row_driver
 xddn vdd vss dn_sel dn row_driver
 
 * READOUT BLOCKS
-xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
+xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql vcmg bias_gen
 xclk vdd vss clk en_in en enb p1 p1b p2 p2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd vss top icol en enb column_source
 xchi vss inp inn gip gin ch1 ch2 chopper w=4u l=0.13u
-xgm vdd vss gip gin gop gon igm vcm en enb gm_fc
+xgm vdd vss gip gin gop gon sump sumn igm vcmg en enb gm_fc
 xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u
 xint1 vdd vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
 xint2 vdd vss x1p x1n x2p x2n p1 p1b p2 p2b iint2 vcm rst rstb en enb int2
 xcmpu vdd vss ck x2p x2n x1p x1n vqh vql cup cupb en strongarm
 xcmpd vdd vss ck x2n x2p x1n x1p vqh vql cdn cdnb en strongarm
-xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
+xdac vdd vss sump sumn up dn p1 idac vcmg en enb dac_rz
 .ic v(xcmpu.xa)={vdd} v(xcmpu.xb)=0 v(xcmpd.xa)={vdd} v(xcmpd.xb)=0
 .ic v(cup)=0 v(cupb)={vdd} v(cdn)=0 v(cdnb)={vdd}
 

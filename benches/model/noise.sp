@@ -22,7 +22,7 @@ vdn dn 0 0
 vp1 p1 0 0
 
 * BIAS, CLOCK AND COLUMN SOURCE
-xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql bias_gen
+xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql vcmg bias_gen
 xclk vdd vss clk en_in en enb cp1 cp1b cp2 cp2b ck lclk lrstb chop ch1 ch2 clock_gen
 xsrc vdd vss top icol en enb column_source
 
@@ -37,10 +37,10 @@ cw_snl snl vss 100f
 * FRONT END
 vin spl inp dc 0 ac 1
 xchi vss inp snl gip gin ch1 ch2 chopper w=4u l=0.13u
-xgm vdd vss gip gin gop gon igm vcm en enb gm_fc
+xgm vdd vss gip gin gop gon sump sumn igm vcmg en enb gm_fc
 xcho vss gop gon sump sumn ch1 ch2 chopper w=2u l=0.3u
 xint1 vdd vss sump sumn x1p x1n iint1 vcm rst rstb en enb int1
-xdac vdd vss sump sumn up dn p1 idac vcm en enb dac_rz
+xdac vdd vss sump sumn up dn p1 idac vcmg en enb dac_rz
 cw_x1p x1p vss 150f
 cw_x1n x1n vss 150f
 * The integrator has no DC path of its own, so 1 Gohm across each C1 sets the operating point. Its corner

@@ -8,7 +8,7 @@ vss vss 0 0
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
-vvcm vcm 0 {vdd*55/120}
+vvcm vcm 0 {vdd*61.25/120}
 vcmin incm 0 0.17
 vdiff din 0 0
 bp inp 0 v = v(incm) + 0.5*v(din)
@@ -24,7 +24,7 @@ xcell top spl snl vdd vss bridge_cell
 .subckt gm_copy vdd vss inp inn vcm en enb
 isg igm vss 10u
 rsg igm vss 1.4meg
-xgm vdd vss inp inn sump sumn igm vcm en enb gm_fc
+xgm vdd vss inp inn sump sumn sump sumn igm vcm en enb gm_fc
 vnull sump sumn 0
 .ends gm_copy
 
