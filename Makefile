@@ -43,7 +43,7 @@ layout-png: layout
 # CROSSINGS OF THE RANGES
 # Each bench once at every crossing, outside CI, three runs at a time in their own folders; about 35 minutes.
 # The sub-make is told -k so that one failed run still leaves the others and the tables.
-CROSSING_BENCHES := column offset powerdown frontend_loops int2_loops chopper
+CROSSING_BENCHES := column offset powerdown frontend_loops int2_loops chopper headroom
 CROSSING_CASES := ss_cold ss_hot ff_low ff_cold ss_bcs ff_wcs
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CASES:%=crossing.%.$(bench)))
 case.ss_cold := --corner ss_cold

@@ -496,6 +496,67 @@ noise keeps the Gm's flicker.
   16 minutes at tt. The DC copies are now 8, the loop deck runs beside the transistor cut, and the two modes run
   in two processes.
 
+Headroom of the Gm and int1
+---------------------------
+
+The ``headroom`` bench reads the operating point of two front ends, one on a balanced cell and one on a +5 mV cell,
+which drives the Gm's full-scale current of about 1 uA through int1's reset switches. Its post script takes vds -
+vdsat (PSP's vsat) of every finger of a named list of current sources, cascodes, input pairs and CMFB devices, and
+maps the extracted fingers back to the schematic's devices by their gate and channel nets. Diodes are left out,
+since their own connection saturates them, and so are the switches and gm_fc's xmwb, which sits in triode on
+purpose to set the cascode bias.
+
+The bench run on the schematic of the chopped macro as it stood (revision aecbcb9, ``signoff sim --schematic`` at
+each corner) showed these margins, at zero input:
+
+============================ ============== ============== ============== ==============================
+Device                       tt             ss_cold        ff_hot         ss, 85 C, 1.08 V
+============================ ============== ============== ============== ==============================
+Gm loads xml1, xml2          -97 mV         -108 mV        -96 mV         -142 mV
+Gm CMFB reference xmr1, xmr2 -83 mV         -103 mV        -87 mV         -180 mV
+Gm NMOS cascodes xmc1, xmc2  +76 mV         +16 mV         +69 mV         -171 mV
+int1 tail xmt                +98 mV         -18 mV         +197 mV        -82 mV
+Summing nodes' common mode   31 mV low      72 mV low      18 mV low      173 mV low
+============================ ============== ============== ============== ==============================
+
+The loads at W/L 0.5 needed 0.89 to 0.94 V of gate drive, so cg fell to the CMFB tail node, the reference pair
+went into triode, and the loop lost the gain to hold the summing nodes. At 1.08 V the NMOS side then had no room
+left for its cascodes, and int1's tail none for itself. The repair, in order of what it bought:
+
+- The loads are 4/1 um (W/L 4) and the CMFB diodes 2/1 um. Their saturation voltage is near 0.21 V at 85 C and
+  1.08 V. Chopping takes their offset and flicker out of the key, and their thermal noise adds about 0.2 of the
+  input pair's gm.
+- The summing nodes get their own reference, vcmg, at 0.51 VDD (61.25/120) from a tap in bias_gen's divider, while
+  X1, int2, the comparators and their thresholds stay at vcm (55/120 VDD). This balances the NMOS and PMOS stacks
+  of the folded cascode at 1.08 V: 0.55 V holds the sinks and cascodes below and leaves 0.53 V for the loads and
+  p-cascodes above. The DAC dumps its idle current into vcmg too, so its source and sink see one drain voltage.
+- The cascodes run at low overdrive (NMOS 8/1 um and PMOS 8/0.5 um, two fingers each with the drain between them),
+  and their bias diodes were retuned: xmwt 0.5/2.7 um sets the fold nodes 70 to 80 mV above the sinks' saturation,
+  and xmpk 1/2.8 um leaves the loads 80 to 110 mV. xmnk, which feeds xmpk, is now a copy of the CMFB tail's diode,
+  whose saturation voltage is 0.15 V against a sink's 0.25 V at 85 C.
+- The CMFB sense pair reads the summing nodes behind the output chopper. Their common mode is the same, and they do
+  not toggle, so the sense gates (20 um2 a side) no longer load the chopped outputs.
+- int1's CMFB tail kept only 29 mV at ss_cold, because the CMFB pair at X1's 0.49 V common mode left ct low. The
+  pair is three times wider (12/1 um, three fingers each), deep in weak inversion, which raises ct by 33 mV and
+  costs 4 degrees of int1's CMFB margin (54.4 at ff_hot on the schematic). Halving the CMFB current instead gave
+  85 mV but 39.5 degrees.
+
+With these sizes every listed device keeps at least 61 mV (``signoff sim ... headroom`` at each corner on the
+extracted gm_fc and int1, this revision):
+
+============================ ============ ============================= ================================
+Condition                    Smallest     Device                        Summing nodes against vcmg
+============================ ============ ============================= ================================
+tt                           67.8 mV      Gm sink xmn1, full scale      +4 mV
+ss_cold                      61.8 mV      int1 CMFB tail xmct           -6 mV
+ff_hot                       65.2 mV      Gm input pair xmi2, full scale +13 mV
+ss, 85 C, 1.08 V             61.5 mV      Gm NMOS cascode xmc1          -2 mV
+============================ ============ ============================= ================================
+
+The output chopper drops 1.2 to 4.4 mV at full scale with its NMOS switches at vcmg. The Gm's output capacitance on
+its chopped side, from an AC drive of the extracted gm_fc's output with the chopper taken out (scratch deck at tt),
+is 14 fF at 10 MHz and 20 fF at 20 MHz, against 115 fF before, with 0.3 to 1 uS in phase.
+
 Residual drift of the whole readout
 -----------------------------------
 

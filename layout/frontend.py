@@ -233,7 +233,7 @@ def int1(layout):
     d.tap("ptap1", -edge, 0, 2 * edge, 1, "vss")
     d.hline(2, "vss", 0.5, 0.15 - edge, edge - 0.15)
     for side in (-1, 1):
-        d.tap("ptap1", side * 4 - 0.5, 5.2, 1, 19.1, "vss")
+        d.tap("ptap1", side * 4 - 0.5, 5.2, 1, 14.5, "vss")
         d.hline(2, "vss", 9.0, side * 4 - 0.35, side * 4 + 0.35)
         d.vline(3, "vss", side * 4.2, 0.5, 9.0)
 
@@ -277,17 +277,19 @@ def int1(layout):
         {"sump": -1.5, "sumn": 1.5})
 
     # COMMON-MODE SENSE PAIR
-    Mos(d, "nmos", 1, 4, ["x1p", "vcm", "vcm", "x1n"], ["cm", "ct", "cr", "ct", "cm"], -2.91, 20.3,
-        {"x1p": (1, 0), "x1n": (1, 0), "vcm": (1, 1)}, {"ct": 0.6, "cr": 2.0, "cm": 3.4},
+    # Three fingers a device, X1P X1N mirrored about the axis, with the references between them.
+    unit = ["x1p", "vcm", "vcm", "x1n"]
+    Mos(d, "nmos", 1, 4, unit + unit[::-1] + unit, ["cm", "ct", "cr", "ct"] * 3 + ["cm"], -8.43, 20.3,
+        {"x1p": (1, 0), "x1n": (1, 1), "vcm": (1, 2)}, {"ct": 0.6, "cr": 2.0, "cm": 3.4},
         {"ct": tail.strip(1), "cr": 3.0, "cm": -3.0})
 
     # FIRST STAGE OUTPUT RESET
-    Mos(d, "nmos", 0.3, 2, ["rst"], ["o1p", "o1n"], -0.49, 26.2, {"rst": (1, 0)}, {"o1p": 1.0, "o1n": 1.0},
+    Mos(d, "nmos", 0.3, 2, ["rst"], ["o1p", "o1n"], -0.49, 26.7, {"rst": (1, 0)}, {"o1p": 1.0, "o1n": 1.0},
         {"o1p": -0.6, "o1n": 0.6})
-    for y in (4.2, 19.4, 28.6):
+    for y in (4.2, 19.4, 29.1):
         d.vline(3, "rst", 0, y - 0.1, y + 0.1)
         d.hline(4, "rst", y, 0, 3.6)
-    d.vline(3, "rst", 3.6, 4.2, 28.6)
+    d.vline(3, "rst", 3.6, 4.2, 29.1)
 
     # WELL AND WELL TAPS
     d.box(NWELL, -edge, 29.6, edge, 46.8)
@@ -351,7 +353,7 @@ def int1(layout):
         d.vline(3, sum_, side * 1.5, 15.6, 35.2)
         d.vline(3, o1, side * 0.6, 14.0, 44.55)
         d.vline(3, x1, side * 9.35, 3.2, 37.0)
-        d.vline(3, x1, side * 2.07, 24.6, 24.8)
+        d.vline(3, x1, side * 2.07, 24.6, 24.8 if side < 0 else 25.4)
         d.hline(4, x1, 24.7, side * 2.07, side * 9.35)
         d.vline(3, x1, side * 1.5, 37.0, 41.6)
         d.hline(4, x1, 37.0, side * 1.5, side * 9.35)
@@ -390,7 +392,7 @@ def int1(layout):
     d.pin(4, "x1p", -12.0, 20.72)
     d.pin(4, "x1n", 12.0, 20.72)
     d.pin(2, "iint1", 18.23, 36.0)
-    d.pin(2, "vcm", 0, 25.3)
+    d.pin(2, "vcm", 0, 25.9)
     d.pin(3, "rst", 3.6, 10.0)
     d.pin(3, "rstb", 2.2, 38.0)
     d.pin(4, "en", 0, 13.0)
@@ -399,7 +401,7 @@ def int1(layout):
 
 
 def gm_fc(layout):
-    d = Drawing(layout, "gm_fc", {"sump": "sumn", "fp": "fn", "lp": "ln", "inp": "inn"})
+    d = Drawing(layout, "gm_fc", {"sump": "sumn", "outp": "outn", "fp": "fn", "lp": "ln", "inp": "inn"})
     edge = 20.0
 
     # SUBSTRATE TAP
@@ -413,7 +415,7 @@ def gm_fc(layout):
         strips = [strip, "vss"] if strip != "bn" else ["vss", "bn"]
         Mos(d, "nmos", 0.13, finger, [gate], strips, x, 1.8, {gate: (1, 0)}, {strip: 1.0 if finger > 1 else 0.25},
             drops={"vss": 0.5})
-    Mos(d, "nmos", 4, 0.5, ["bcn"], ["bwb", "bcn"], -4.7, 1.8, {"bcn": (1, 0)}, {"bwb": 0.25, "bcn": 0.25},
+    Mos(d, "nmos", 2.7, 0.5, ["bcn"], ["bwb", "bcn"], -4.7, 1.8, {"bcn": (1, 0)}, {"bwb": 0.25, "bcn": 0.25},
         {"bwb": -5.19, "bcn": -0.17})
     d.hline(2, "en", 4.2, -17.0, 16.805)
     d.hline(2, "enb", 2.7, -10.0, -8.255)
@@ -433,15 +435,15 @@ def gm_fc(layout):
     # SINK BIAS, CASCODE BIAS AND P-CASCODE BIAS
     Mos(d, "nmos", 10, 6.67, ["bn"], ["bn", "bnd"], -16.7, 21.3, {"bn": (-1, 0)}, {"bn": 1.0, "bnd": 3.0})
     Mos(d, "nmos", 10, 6.67, ["bn"], ["bwb", "bwx"], -5.34, 21.3, {"bn": (-1, 0)}, {"bwb": 3.0, "bwx": 1.0})
-    Mos(d, "nmos", 10, 3.33, ["bn"], ["bp", "bpx"], 6.02, 21.3, {"bn": (-1, 0)}, {"bp": 1.0, "bpx": 2.5},
-        {"bp": 7.3})
-    d.hline(2, "bn", 20.9, -16.55, 11.36)
+    Mos(d, "nmos", 2, 2, ["bcb"] * 4, ["bpx", "bp"] * 2 + ["bpx"], 6.02, 21.3, {"bcb": (1, 0)},
+        {"bp": 0.5, "bpx": 1.5}, {"bp": 8.1, "bpx": 16.55, "bcb": 12.35})
+    d.hline(2, "bn", 20.9, -16.55, 0.0)
     d.vline(2, "bn", -16.55, 20.9, 22.3)
     d.vline(3, "bn", -8.0, 2.05, 20.9)
     d.vline(3, "bnd", -6.17, 2.8, 24.3)
     d.vline(3, "bwb", -5.19, 2.05, 24.3)
     d.vline(3, "bwx", 5.19, 2.8, 22.3)
-    d.vline(3, "bpx", 16.55, 2.8, 23.8)
+    d.vline(3, "bpx", 16.55, 2.8, 22.8)
 
     # COMMON-MODE TAIL AND ITS BIAS DIODE
     Mos(d, "nmos", 2, 2, ["bcb"] * 8, ["ctx", "ct"] * 4 + ["ctx"], -14.88, 28.8, {"bcb": (1, 0)},
@@ -456,13 +458,12 @@ def gm_fc(layout):
 
     # COMMON-MODE SENSE PAIR AND N-CASCODES
     Mos(d, "nmos", 2, 10, ["sump", "vcm", "vcm", "sumn"], ["cs", "ct", "cg", "ct", "cs"], -4.91, 32.2,
-        {"sump": (1, 0), "sumn": (1, 0), "vcm": (1, 1)}, {"ct": 9.4, "cs": 7.6, "cg": 5.8},
-        {"ct": -3.2, "sump": -6.47, "sumn": 6.47, "cg": 0.6})
+        {"sump": (1, 0), "sumn": (1, 0), "vcm": (1, 1)}, {"ct": 9.4, "cs": 7.6, "cg": 5.8}, {"ct": -3.2, "cg": 0.6})
     d.vline(3, "ct", -3.2, 30.3, 41.6)
     for mirror in (False, True):
-        Mos(d, "nmos", 2, 4, ["bcn"], ["fp", "sump"], -9.0, 32.2, {"bcn": (1, 0)}, {"fp": 0.5, "sump": 3.5},
-            {"fp": -2.0}, mirror=mirror)
-    d.hline(2, "bcn", 36.6, -7.66, 16.91)
+        Mos(d, "nmos", 1, 4, ["bcn", "bcn"], ["fp", "outp", "fp"], -9.0, 32.2, {"bcn": (1, 0)},
+            {"fp": 0.5, "outp": 3.5}, {"fp": -2.0}, mirror=mirror)
+    d.hline(2, "bcn", 36.6, -8.16, 16.91)
     d.vline(3, "bcn", -0.17, 2.05, 36.6)
     for side in (-1, 1):
         d.tap("ptap1", side * 18.1 - 0.5, 1.5, 1, 41.5, "vss")
@@ -477,24 +478,26 @@ def gm_fc(layout):
         d.vline(3, "vdd", side * 18.3, 44.4, 76.9)
 
     # P-CASCODES AND LOADS
-    Mos(d, "pmos", 2.8, 1.4, ["cg", "cg"], ["lp", "vdd", "ln"], -3.33, 45.7, {"cg": (1, 0)}, {"lp": 0.4, "ln": 0.4},
-        drops={"vdd": 44.4})
+    # Each cascode has its drain between its two fingers, so that the chopped output carries one strip.
     for mirror in (False, True):
-        Mos(d, "pmos", 1, 4, ["bp"], ["sump", "lp"], -6.4, 45.7, {"bp": (1, 0)}, {"lp": 0.4, "sump": 3.0},
-            {"lp": -3.18, "sump": -6.47}, mirror=mirror)
-    d.hline(2, "bp", 50.1, -5.56, 7.3)
-    d.vline(3, "bp", 7.3, 22.3, 70.1)
-    d.vline(3, "cg", 0.6, 38.0, 47.5)
+        Mos(d, "pmos", 1, 2, ["cg", "cg"], ["lp", "vdd", "lp"], -3.6, 45.7, {"cg": (1, 1)}, {"lp": 0.4},
+            {"cg": 0.6, "lp": -4.49}, {"vdd": 44.4}, mirror=mirror)
+        Mos(d, "pmos", 0.5, 4, ["bp", "bp"], ["lp", "outp", "lp"], -6.4, 45.7, {"bp": (1, 0)}, {"lp": 0.4, "outp": 3.6},
+            {"outp": -7.47}, mirror=mirror)
+        d.vline(3, "outp" if not mirror else "outn", 7.47 * (1 if mirror else -1), 35.7, 49.3)
+    d.hline(2, "bp", 50.1, -5.96, 8.1)
+    d.vline(3, "bp", 8.1, 21.8, 70.1)
+    d.vline(3, "cg", 0.6, 38.0, 48.7)
 
     # COMMON-MODE DIODES AND PULL-UPS
-    # The diodes are placed 0.1 um higher than the loads to put their cg contact row on the loads' row.
-    Mos(d, "pmos", 2.8, 0.7, ["cs", "cg"], ["cs", "vdd", "cg"], 8.0, 45.8, {"cs": (1, 0), "cg": (1, 1)},
+    Mos(d, "pmos", 1, 2, ["cs", "cg"], ["cs", "vdd", "cg"], 8.5, 45.7, {"cs": (1, 0), "cg": (1, 1)},
         {"cs": 0.2, "cg": 0.2}, drops={"vdd": 44.4})
-    d.hline(2, "cs", 46.9, 4.0, 9.74)
-    d.hline(2, "cg", 47.5, 0.6, 14.51)
-    d.vline(2, "cs", 8.15, 46.0, 46.9)
-    d.vline(2, "cg", 14.51, 46.0, 47.5)
-    d.vline(3, "cs", 4.0, 39.8, 46.9)
+    d.hline(2, "cs", 48.1, 4.0, 9.34)
+    d.hline(2, "cg", 48.7, 0.6, 14.51)
+    d.vline(2, "cs", 8.65, 45.9, 48.1)
+    d.vline(2, "cg", 11.41, 45.9, 48.7)
+    d.vline(2, "cg", 14.51, 46.0, 48.7)
+    d.vline(3, "cs", 4.0, 39.8, 48.1)
     Mos(d, "pmos", 0.13, 0.5, ["en"], ["cg", "vdd"], 15.5, 45.7, {"en": (1, 0)}, {"cg": 0.3}, {"cg": 14.51},
         {"vdd": 44.4})
     Mos(d, "pmos", 0.13, 0.5, ["en"], ["vdd", "igm"], -15.52, 45.7, {"en": (1, 0)}, {"igm": 0.3}, {"en": -17.0},
@@ -518,7 +521,6 @@ def gm_fc(layout):
         d.vline(3, "tail", side * 8.8, 51.9, 75.6)
         d.vline(3, "inp" if side < 0 else "inn", side * 4.0, 61.7 if side < 0 else 62.3, 74.4 if side < 0 else 75.0)
         d.vline(3, "fp" if side < 0 else "fn", side * 2.0, 7.6 if side < 0 else 9.6, 68.0 if side < 0 else 69.5)
-        d.vline(3, "sump" if side < 0 else "sumn", side * 6.47, 35.7, 48.7)
 
     # TAIL SOURCE AND BIAS MIRRORS
     for mirror in (False, True):
@@ -536,7 +538,7 @@ def gm_fc(layout):
     d.vline(3, "vdd", 14.53, 67.0, 76.9)
     d.hline(2, "igm", 63.6, -18.16, 15.72)
     d.vline(3, "igm", 14.5, 61.7, 63.6)
-    Mos(d, "pmos", 6, 1, ["bp"], ["bp", "vdd"], 12.0, 69.6, {"bp": (1, 0)}, {"bp": 0.5}, {"bp": 7.3}, {"vdd": 76.9})
+    Mos(d, "pmos", 2.8, 1, ["bp"], ["bp", "vdd"], 12.0, 69.6, {"bp": (1, 0)}, {"bp": 0.5}, {"bp": 8.1}, {"vdd": 76.9})
     d.vline(2, "bp", 12.15, 70.1, 71.0)
     for side in (-1, 1):
         d.tap("ntap1", side * 10.9 - 0.5, 51.3, 1, 24.6, "vdd")
@@ -547,8 +549,10 @@ def gm_fc(layout):
     d.pin(2, "vdd", 0, 76.9)
     d.pin(3, "inp", -4.0, 68.0)
     d.pin(3, "inn", 4.0, 68.0)
-    d.pin(3, "sump", -6.47, 44.0)
-    d.pin(3, "sumn", 6.47, 44.0)
+    d.pin(3, "outp", -7.47, 44.0)
+    d.pin(3, "outn", 7.47, 44.0)
+    d.pin(2, "sump", -3.57, 42.6)
+    d.pin(2, "sumn", 3.57, 42.6)
     d.pin(2, "igm", 0, 63.6)
     d.pin(2, "vcm", 0, 43.2)
     d.pin(2, "en", 0, 4.2)

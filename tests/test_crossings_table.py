@@ -7,7 +7,7 @@ import pytest
 from tools.crossings_table import BENCHES, CASES, GarbledError, report
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "bridgekey.limits.toml"
+LIMITS = [ROOT / "signoff" / "bridgekey.limits.toml", ROOT / "signoff" / "bridgekey.toml"]
 
 GOOD = {
     "column": ("row 0: dv +2.0000 mV bit 1 expected 1 cycles 5 c2 +12\n"
@@ -22,6 +22,7 @@ GOOD = {
     "powerdown": ("", "idd_ua = 2.800000e-01\n"),
     "chopper": ("", "gap_min_ns = 3.350000e-01\ndelay_max_ns = 8.070000e-01\nstraight_ok = 1\n"
                     "residual_fc = 1.500000e-08\n"),
+    "headroom": ("smallest margin: 61.5 mV, xmc1 of gm_fc at full scale\nheadroom_mv = 61.51\n", ""),
 }
 
 
@@ -32,6 +33,7 @@ VERDICTS = {
     "int2_loops": ("int2_pm", "int2_cmfb_pm"),
     "powerdown": ("powerdown_current",),
     "chopper": ("chop_gap", "chop_delay", "chop_straight"),
+    "headroom": ("headroom",),
 }
 
 
@@ -71,6 +73,14 @@ def test_known_answer(tmp_path):
     assert "+0.4900" in text.split("column cells", 1)[1]
     assert cell(text, "powerdown", "ff_cold", "Rows") == "1"
     assert "no row" in text.split("offset", 1)[1].split("frontend_loops", 1)[0]
+    assert cell(text, "headroom", "ss_hot", "headroom_mv") == "61.51"
+
+
+def test_project_row_limit(tmp_path):
+    logs = dict(GOOD, headroom=("headroom_mv = 42\n", ""))
+    text, _, misses = report(make_runs(tmp_path, logs), LIMITS)
+    assert cell(text, "headroom", "ff_low", "headroom_mv") == "**42**"
+    assert any("headroom_mv = 42, limit min 50" in miss for miss in misses)
 
 
 def test_verdict_lines(tmp_path):
@@ -108,7 +118,7 @@ def test_missing_run_and_figure(tmp_path):
     assert any(gap == "ss_bcs.column: wrong_bits not printed" for gap in gaps)
     assert cell(text, "column", "ss_bcs", "wrong_bits") == "missing"
     assert any("ff_wcs.int2_loops.log" in gap for gap in gaps)
-    result = subprocess.run([sys.executable, "-m", "tools.crossings_table", str(tmp_path), "--limits", str(LIMITS)],
+    result = subprocess.run([sys.executable, "-m", "tools.crossings_table", str(tmp_path), "--limits", *map(str, LIMITS)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "wrong_bits not printed" in result.stderr
@@ -116,7 +126,7 @@ def test_missing_run_and_figure(tmp_path):
 
 def test_absent_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "tools.crossings_table", str(tmp_path / "none"),
-                             "--limits", str(LIMITS)], cwd=ROOT, capture_output=True, text=True)
+                             "--limits", *map(str, LIMITS)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "no such run folder" in result.stderr
 
@@ -126,7 +136,7 @@ def test_garbled_figure_fails(tmp_path, value):
     logs = dict(GOOD, powerdown=("", f"idd_ua = {value}\n"))
     with pytest.raises(GarbledError):
         report(make_runs(tmp_path, logs), LIMITS)
-    result = subprocess.run([sys.executable, "-m", "tools.crossings_table", str(tmp_path), "--limits", str(LIMITS)],
+    result = subprocess.run([sys.executable, "-m", "tools.crossings_table", str(tmp_path), "--limits", *map(str, LIMITS)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""

@@ -28,6 +28,7 @@ BENCHES = {
     "int2_loops": ("int2_pm_deg", "int2_cmfb_pm_deg"),
     "powerdown": ("idd_ua",),
     "chopper": ("gap_min_ns", "delay_max_ns", "straight_ok", "residual_fc"),
+    "headroom": ("headroom_mv",),
 }
 
 
@@ -79,10 +80,10 @@ def read_run(folder, wanted):
     return values, cells
 
 
-def limits(path):
-    """{figure: [(min, max, tt_only)]} from the specification's rows that judge a single run."""
+def limits(paths):
+    """{figure: [(min, max, tt_only)]} from the rows of the given configurations that judge a single run."""
     found = {}
-    for row in tomllib.loads(Path(path).read_text())["spec"]:
+    for row in (row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])):
         if row.get("stretch") or row.get("samples"):
             continue
         found.setdefault(row["figure"], []).append((row.get("min"), row.get("max"), row.get("corners") == ["tt"]))
@@ -141,9 +142,9 @@ def verdict_text(rows):
     return ", ".join(words + [f"{met} met"] * bool(met))
 
 
-def report(root, limits_path):
+def report(root, limits_paths):
     """The tables as text, the inputs that are missing and the limits that are missed."""
-    bounds = limits(limits_path)
+    bounds = limits(limits_paths)
     gaps, misses, parts, cells = [], [], [], []
     for bench, figures in BENCHES.items():
         header = ["Crossing", "Process", "VDD", "Temp"] + list(figures) + ["Rows"]
@@ -185,7 +186,8 @@ def report(root, limits_path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="?", default="build/crossings", help="folder of the CASE.BENCH run folders")
-    parser.add_argument("--limits", default="signoff/bridgekey.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/bridgekey.limits.toml", "signoff/bridgekey.toml"],
+                        help="the locked rows and the project's own")
     args = parser.parse_args()
     try:
         text, gaps, misses = report(Path(args.runs), args.limits)
