@@ -1,11 +1,10 @@
 offset: input-referred offset and full scale of one readout, and the output of one bridge cell, in one sample
 * The Gm inputs see the bridge cell's own common mode through 600 ohm a side, about what the cell's sense nodes
 * present. Phase A holds zero input and phase B +2 mV, with three and a half periods of reset between them as
-* between rows. offset_post.py counts the DAC pulses from up and dn and reads X1 at both ends of each phase. This
-* charge balance on C1 has no quantization error left, so 8 periods a phase are enough: on one extracted chopped
-* sample, 8 and 12 periods of phase A gave the same offset to 0.1 uV. With CHOP high the offset is the chopped
-* readout's residual. The releases lie 12 periods apart, so the free-running chop divider starts both phases in
-* the same state.
+* between rows. offset_post.py reads X1 just before every rising edge and fits each phase's ramp a period apart
+* from the steps of the DAC pulses, which it counts from up and dn. The ramp carries no quantization error, so 8
+* periods a phase are enough. With CHOP high the offset is the chopped readout's residual. The releases lie 12
+* periods apart, so the free-running chop divider starts both phases in the same state.
 * EN is high from the operating point on, so the bias is settled without a wake-up transient, and four periods
 * bring the clocked circuits to their steady state before the first release.
 .param n_wake=4 n_a=8 n_gap=4 n_b=8

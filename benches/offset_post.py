@@ -13,70 +13,90 @@ from bridgekey.trace import TraceError, crossings, load_wrdata, mean_between, va
 
 PERIOD = 50e-9
 VECTORS = ("time", "lclk", "rst", "up", "dn", "x1", "dv", "bridge")
+FIT_LIMIT = 1e-3     # rms misfit of X1 at the reads, volts
 
 
-def conversions(wave, vdd):
-    """(release, stop, votes, vote at the dropped edge) of every conversion, with v sampled at each lclk edge
-    between release and stop."""
-    half = vdd / 2
-    clock = crossings(wave["time"], wave["lclk"], half)
-    found = []
-    for start, stop, edges in windows(wave, vdd):
-        votes = np.array([vote(wave, edge, half) for edge in edges], dtype=int)
-        dropped = clock[clock < start]
-        found.append((start, stop, votes, vote(wave, dropped[-1], half) if len(dropped) else 0))
+def ramps(phases):
+    """X1's ramp a period without the DAC, and the X1 steps of the DAC pulses, in each phase.
+
+    The reads lie just before the rising edges, after the last DAC pulse has settled and before the chop toggle,
+    where the chopped Gm's triangle is at a peak. Every charge that repeats with the chop period, the triangle and
+    the toggles' own included, leaves read k of a phase at
+
+        x[k] = x0 + a k + p c[k] - b_up U[k] + b_dn D[k]
+
+    with c[k] the chop sign, U[k] and D[k] the UP and DN pulses before read k, and a = b1 (dV + offset) / u_fs.
+    Each phase's steps are fitted on its own pulses, so a holds no estimate of b1, and over reads of equal parity
+    with no pulse between them a is their slope, the vote-free one. p comes from the Gm's offset and is common to
+    both phases. It must be, because votes that alternate every period repeat with the chop period as well, and
+    only the other phase then tells their step from p.
+
+    phases holds (reads, votes, chop sign at the first read) for each phase.
+    """
+    rows = sum(len(reads) for reads, _, _ in phases)
+    columns, names, row = [], [], 0
+    chop = np.zeros(rows)
+    for index, (reads, votes, sign) in enumerate(phases):
+        span = slice(row, row + len(reads))
+        k = np.arange(len(reads))
+        chop[span] = sign * (-1.0) ** k
+        pulses = np.concatenate(([0], votes[:-1]))
+        own = [(f"x0_{index}", np.ones(len(k))), (f"a_{index}", k)]
+        for pulse, name in ((1, "b_up"), (-1, "b_dn")):
+            if np.any(pulses == pulse):
+                own.append((f"{name}_{index}", -pulse * np.cumsum(pulses == pulse)))
+        for name, values in own:
+            column = np.zeros(rows)
+            column[span] = values
+            columns.append(column)
+            names.append(name)
+        row += len(reads)
+    columns.append(chop)
+    names.append("p")
+    matrix = np.column_stack(columns)
+    if rows <= len(names) or np.linalg.matrix_rank(matrix) < len(names):
+        raise TraceError("the DAC pulses leave X1's ramp unknown")
+
+    measured = np.concatenate([reads for reads, _, _ in phases])
+    solution = np.linalg.lstsq(matrix, measured, rcond=None)[0]
+    fit = dict(zip(names, solution))
+    misses = measured - matrix @ solution
+    found, row = [], 0
+    for index, (reads, _, _) in enumerate(phases):
+        found.append({"ramp": fit[f"a_{index}"], "misfit": np.sqrt(np.mean(misses[row:row + len(reads)] ** 2)),
+                      "steps": [fit[name] for name in (f"b_up_{index}", f"b_dn_{index}") if name in fit]})
+        row += len(reads)
     return found
 
 
-def measure(wave, vdd, start, stop, votes, first_vote, fit=(5e-9, 20e-9), before=1.5e-9):
-    """Sums, input and X1 readings of one conversion.
+def measure(wave, vdd, start, stop, fit=(5e-9, 20e-9), before=1.5e-9):
+    """Votes, input, X1 start error and X1 reads of one conversion.
 
     X1 is fitted to a line over the first 20 ns, once int1 has settled from its reset and before the first chop
-    toggle. Its value at the release is the start error. It is read again after the first period, at the release's
-    own delay after a falling edge, where the chopped Gm's offset charge is the same as at the release and only the
-    dropped vote's DAC pulse has acted. At the end it is read just before the last two counted edges, where the
-    DAC has settled (x1_end).
+    toggle, and its value at the release is the start error. X1 is read just before every rising edge from the
+    dropped one to the last counted one, for ramps(). The vote held at each of these edges drives the DAC pulse
+    that follows it.
     """
-    time = wave["time"]
-    if not len(votes):
-        raise TraceError(f"no lclk edge in the conversion at {start * 1e6:.3f} us")
+    time, half = wave["time"], vdd / 2
     inside = (time >= start + fit[0]) & (time <= start + fit[1])
     if np.count_nonzero(inside) < 3:
         raise TraceError(f"too few points to fit X1 after the release at {start * 1e6:.3f} us")
-    slope, x1_start = np.polyfit(time[inside] - start, wave["x1"][inside], 1)
-    clock = crossings(time, wave["lclk"], vdd / 2)
-    falls = crossings(time, wave["lclk"], vdd / 2, rising=False)
-    earlier, first = falls[falls < start], falls[falls > start]
-    if not len(earlier) or not len(first):
-        raise TraceError(f"no falling edge on both sides of the release at {start * 1e6:.3f} us")
-    delay = start - earlier[-1]
-    counted = clock[(clock > start) & (clock < stop)]
-    if len(counted) < 3:
+    x1_start = np.polyfit(time[inside] - start, wave["x1"][inside], 1)[1]
+    falls = crossings(time, wave["lclk"], half, rising=False)
+    first = falls[falls > start]
+    if not len(first):
+        raise TraceError(f"no falling edge after the release at {start * 1e6:.3f} us")
+    clock = crossings(time, wave["lclk"], half)
+    edges = clock[(clock > start) & (clock < stop)]
+    if len(edges) < 4:
         raise TraceError(f"too few lclk edges in the conversion at {start * 1e6:.3f} us")
-    reads = counted[-2:] - before
-    counts = np.cumsum(votes)
-    return {"count": len(votes), "c1": int(counts[-1]), "c2": int(np.cumsum(counts)[-1]),
-            "pulses": first_vote + int(counts[-1]) - int(votes[-1]), "first_vote": first_vote,
-            "first_step": value_at(time, wave["x1"], first[0] + delay) - x1_start, "x1_start": x1_start,
-            "x1_mid": value_at(time, wave["x1"], reads).mean(), "last_pulse": int(votes[-2]),
-            "span": reads.mean() - start,
-            "lag": (start - first[0] + PERIOD) / PERIOD, "dv": mean_between(time, wave["dv"], start, stop) * 1e3}
-
-
-def normalized_input(phase, b1):
-    """u from the charge balance on C1: the DAC pulses and the change of X1 against the Gm's charge.
-
-    Only the X1 step b1 of one pulse enters, and only through the change of X1, which is about one step. The
-    double sum carries an error of a few counts, so it needs far longer runs for the same precision.
-    """
-    return (phase["pulses"] + (x1_end(phase, b1) - phase["x1_start"]) / b1) * PERIOD / phase["span"]
-
-
-def x1_end(phase, b1):
-    """X1 at the falling edge between the last two counted edges, from its readings just before them. They lie on
-    opposite peaks of the chopped offset's triangle, so their mean holds none of it, and half the DAC pulse of the
-    last vote but one, which falls between them, is added."""
-    return phase["x1_mid"] - 0.5 * b1 * phase["last_pulse"]
+    reads = edges - before
+    votes = np.array([vote(wave, edge, half) for edge in edges], dtype=int)
+    counts = np.cumsum(votes[1:])
+    return {"count": len(votes) - 1, "c1": int(counts[-1]), "c2": int(np.cumsum(counts)[-1]),
+            "x1_start": x1_start, "edges": edges, "reads": value_at(time, wave["x1"], reads), "votes": votes,
+            "lag": (start - first[0] + PERIOD) / PERIOD,
+            "dv": mean_between(time, wave["dv"], reads[0], reads[-1]) * 1e3}
 
 
 def flip_input(offset, full_scale, x1_start, lag, loop):
@@ -116,27 +136,37 @@ def main():
         missing = [name for name in VECTORS if name not in wave]
         if missing:
             raise TraceError(f"vectors {missing} missing")
-        found = conversions(wave, args.vdd)
+        found = [(start, stop) for start, stop, _ in windows(wave, args.vdd)]
         if len(found) != 2:
             raise TraceError(f"{len(found)} conversions in the trace, expected phase A and phase B")
-        zero, step = (measure(wave, args.vdd, *conversion) for conversion in found)
+        zero, step = (measure(wave, args.vdd, start, stop) for start, stop in found)
+
+        # The chop divider runs on through the reset, so the phases' chop signs differ by the periods between them.
+        apart = round((step["edges"][0] - zero["edges"][0]) / PERIOD)
+        fits = ramps([(zero["reads"], zero["votes"], 1), (step["reads"], step["votes"], (-1) ** apart)])
+        for phase, fit in zip((zero, step), fits):
+            phase.update(fit)
+        worst = max(zero["misfit"], step["misfit"])
+        if worst > FIT_LIMIT:
+            raise TraceError(f"X1 misses the fitted ramp by {worst * 1e3:.2f} mV rms, so a DAC pulse is still "
+                             "settling at the reads or an edge is misplaced")
     except (OSError, TraceError) as error:
         sys.exit(f"offset_post: {error}")
 
-    # FULL SCALE, X1 STEP AND OFFSET
-    # Phase B differs from phase A by its input alone, so the two give u_fs. The X1 steps of the two phases' first
-    # periods, toggle and all, then give b1, which the charge balance needs in turn. Four rounds settle both.
-    b1 = loop.b1
-    for _ in range(4):
-        difference = normalized_input(step, b1) - normalized_input(zero, b1)
-        if difference <= 0:
-            sys.exit("offset_post: phase B does not read above phase A, so u_fs is unknown")
-        full_scale = (step["dv"] - zero["dv"]) / difference
-        periods = (step["dv"] - zero["dv"]) / full_scale - step["first_vote"] + zero["first_vote"]
-        b1 = (step["first_step"] - zero["first_step"]) / periods
-        if not (0 < full_scale < 100 and 0.01 < b1 < 1):
-            sys.exit(f"offset_post: u_fs of {full_scale:.4g} mV and b1 of {b1:.4g} V are not a readout's")
-    offset = full_scale * normalized_input(zero, b1) - zero["dv"]
+    # OFFSET, FULL SCALE AND X1 STEP
+    # The ramps of the two phases give X1's ramp per mV of input, and the offset is phase A's ramp over it, so b1
+    # cancels. b1, the DAC pulses' own X1 step, only turns that gain into u_fs.
+    gain = (step["ramp"] - zero["ramp"]) / (step["dv"] - zero["dv"])
+    if gain <= 0:
+        sys.exit("offset_post: phase B does not ramp above phase A, so u_fs is unknown")
+    offset = zero["ramp"] / gain - zero["dv"]
+    steps = step["steps"] or zero["steps"]
+    if not steps:
+        sys.exit("offset_post: no DAC pulse in either phase, so b1 is unknown")
+    b1 = float(np.mean(steps))
+    full_scale = b1 / gain
+    if not (0 < full_scale < 100 and 0.01 < b1 < 1):
+        sys.exit(f"offset_post: u_fs of {full_scale:.4g} mV and b1 of {b1:.4g} V are not a readout's")
     bridge = mean_between(wave["time"], wave["bridge"], found[0][0], found[0][1]) * 1e3
 
     # STOP THRESHOLD
@@ -149,9 +179,11 @@ def main():
 
     for name, phase in zip("AB", (zero, step)):
         plain = full_scale * phase["c2"] / (phase["count"] * (phase["count"] + 3) / 2) - phase["dv"]
+        listed = ", ".join(f"{value * 1e3:.2f} mV" for value in phase["steps"]) or "none"
         print(f"phase {name}: {phase['count']} periods, c1 {phase['c1']:+d}, c2 {phase['c2']:+d}, "
               f"input {phase['dv']:+.4f} mV, X1 start {phase['x1_start'] * 1e3:+.3f} mV, "
-              f"X1 end {x1_end(phase, b1) * 1e3:+.2f} mV, offset from c2 alone {plain:+.4f} mV")
+              f"X1 ramp {phase['ramp'] * 1e3:+.4f} mV a period, DAC steps {listed}, "
+              f"misfit {phase['misfit'] * 1e3:.3f} mV, offset from c2 alone {plain:+.4f} mV")
     print(f"offset_mv = {offset:.4f}")
     print(f"ufs_mv = {full_scale:.4f}")
     print(f"b1_mv = {b1 * 1e3:.3f}")

@@ -98,9 +98,9 @@ Results
 
 Minimum, typical and maximum over the corners tt, ss_cold and ff_hot, with CHOP high unless a row says otherwise.
 The circuit figures come from the CI run on e19796e, the offset bench's measured again from its traces by the
-final ``benches/offset_post.py``; the model's (run "model") come from ``signoff sim
-signoff/bridgekey.toml model`` at each corner on b30d9e6, which differs from e19796e only in how the model takes
-the bridge cells' drift. A single typical value was judged at typical alone, as its row in
+``benches/offset_post.py`` of 48b51e1, which the present script has not repeated; the model's (run "model") come
+from ``signoff sim signoff/bridgekey.toml model`` at each corner on b30d9e6, which differs from e19796e only in
+how the model takes the bridge cells' drift. A single typical value was judged at typical alone, as its row in
 ``signoff/bridgekey.limits.toml`` or ``signoff/bridgekey.toml`` says. The flow's slack and power come from its own
 slow and fast corners.
 

@@ -102,7 +102,7 @@ e19796e, schematic). The failures below were met in scratch runs of the same ben
   and the drivers shared their header (26 nA before).
 
 The readout's residual offset, from 30 samples of the offset bench with the extracted front end (CI run on
-e19796e, measured again by the offset_post.py of the final revision), has a sigma of 30.2 uV and a mean of +12.1 uV,
+e19796e, read by the offset_post.py of 48b51e1), has a sigma of 30.2 uV and a mean of +12.1 uV,
 against 20 uV in the plan's budget. The model bench's
 chopped Gm copies, which feed a 0 V virtual ground, give 8 to 10 uV over the corners, and the chopper bench puts
 the output chopper's injection mismatch at about 2 uV and the input chopper's at 2.0 uV sigma. The copies leave out
@@ -118,18 +118,62 @@ takes 11 periods for a 0.5 mV cell instead of 10 (CI run on e19796e). No sign mo
 The decimator's reset now falls half a period before the rising edge at which a conversion starts to count, so
 ``bridgekey/trace.py`` drops the first rising edge after each release, as the decimator does.
 
-The offset bench's charge balance needs X1 where the chopped Gm's offset charge is known:
+The offset bench's reading needs X1 where the chopped Gm's offset charge is known:
 
 - Its first cut read X1 before a rising edge, on the peak of the offset's triangle, and a synthetic trace with a
   1.4 mV Gm offset caught that.
 - The second read X1 at the release's own delay after a falling edge, where the triangle is as at the release. At
   85 C and 1.08 V that instant fell inside the end of a DAC pulse, with X1 still settling (+81 mV in one trace).
-- It now reads X1 just before the last two counted rising edges, on opposite peaks of the triangle, long after
+- The third read X1 just before the last two counted rising edges, on opposite peaks of the triangle, long after
   each DAC pulse. Their mean is X1 at the falling edge between them, less half the DAC pulse of the last vote but
-  one, which is added back. On the CI run's 30 traces this moved the residual's sigma from 26.1 to 30.2 uV.
-- It also took b1 from X1's slope in the first 20 ns, before the first toggle, which over-read b1 by the chop's
-  gain loss (137 against 106 mV on one tt sample). b1 now comes from the X1 step of each phase's first whole
-  period.
+  one, which was added back. On the CI run's 30 traces this moved the residual's sigma from 26.1 to 30.2 uV.
+- It took b1 from X1's slope in the first 20 ns, before the first toggle, which over-read b1 by the chop's gain
+  loss (137 against 106 mV on one tt sample), and then from the X1 step of each phase's first whole period.
+
+That step was read 0.8 ns after a falling edge, where X1 is still upset by the fall (by -4.1 to +1.1 mV in phase B
+of the six samples below), so b1 came out between 11% below and 2% above the DAC pulses' own X1 steps. The charge
+balance turns X1's change into DAC pulses with b1, so wherever phase A holds a pulse, the b1 error passes into the
+offset. On seed 4 at tt, whose phase A ends with a DN pulse between the two final reads, the reading was +6.7 uV
+against -31.0 uV from the slope of X1 between pulses.
+
+The bench now reads X1 just before every rising edge of a phase, from the dropped one on, and fits the reads of
+both phases to a ramp a period, a step for each DAC pulse and the triangle's peak with the chop sign (``ramps()``
+in ``benches/offset_post.py``). Every charge that repeats with the chop period lands in the ramp or the peak, and
+each step is measured on the pulses of its own phase. The offset is phase A's ramp over the ramp per mV of input,
+so b1 cancels, and b1, now the pulses' own step, only sets u_fs. Both phases share the peak, which comes from the
+Gm's offset. They must, because votes that alternate every period repeat with the chop period too, and their step
+is then told from the peak only through the other phase (phase B of seed 1 at ss_cold). On the traces below, and
+on seeds 1 and 2 of the extracted front end at tt, the reads miss the fit by at most 0.06 mV rms, and moving them
+from 1.5 to 12.5 ns before the rising edge moved no offset by more than 0.05 uV. A trace that misses the fit by
+more than 1 mV rms fails.
+
+Both readings of the same traces, from ``signoff sim signoff/bridgekey.toml offset --corner tt --schematic
+--samples 6`` on aecbcb9 (schematic). The vote-free slope is the mean change a period between reads two periods
+apart with no DAC pulse between them, in each phase, and its offset is the ratio of the two phases' slopes, with no
+b1 at all.
+
+==== ===================== ============== ============ =============== ========= ==========
+Seed Phase A pulses        Former reading Fitted ramp  Vote-free slope Former b1 Pulse step
+==== ===================== ============== ============ =============== ========= ==========
+1    none                  +1.1 uV        -0.7 uV      -0.7 uV         95.9 mV   107.0 mV
+2    DN, UP between reads  -8.4 uV        -25.7 uV     -25.7 uV        104.9 mV  110.2 mV
+3    none                  +5.4 uV        +5.7 uV      +5.7 uV         109.6 mV  107.7 mV
+4    DN between reads      +6.7 uV        -31.0 uV     -31.0 uV        101.2 mV  113.2 mV
+5    none                  -27.1 uV       -27.4 uV     -27.4 uV        110.1 mV  112.1 mV
+6    none                  -34.2 uV       -32.4 uV     -32.4 uV        98.9 mV   108.3 mV
+==== ===================== ============== ============ =============== ========= ==========
+
+"Between reads" marks the pulse that fell between the former reading's two final reads. Where phase A holds no
+pulse the two readings differ by 0.3 to 1.8 uV. The former reading also took in the half period after the release,
+through X1's start error extrapolated to the release, and the fit leaves that half period out. u_fs rose by 1.0 to
+1.7%.
+
+Seeds 1 and 2 at ss_cold and ff_hot (the same command at those corners with two samples, schematic) read
+-0.5, -22.2, +0.8 and -33.6 uV against +1.7, -21.1, +0.3 and -27.6 uV the former way. At 85 C and 1.08 V (seeds 1
+and 2 at tt, schematic) the reads miss the fit by at most 0.11 mV rms, reads 12.5 ns before the edge move the
+offsets by up to 0.7 uV, and the offsets are +7.6 and -92.6 uV against +8.8 and -85.4 uV, so the shift at that
+limit (Residual drift of the whole readout) stays with the new reading. The 30-sample figures of the CI run on e19796e above, and the drift run, were read the former way and have
+not been read again.
 
 Simulation rate
 ---------------
@@ -303,9 +347,10 @@ Offset bench
   1 ns, and counts 16 periods at zero input and 12 at +2 mV, about 70 CPU-seconds a sample at tt. For CI's time it
   now counts 12 and 8 periods on the KLU solver, which gave one extracted sample's offset to 0.2 uV.
 - The double sum corrected with the X2 residue drifted with the run length (u_fs from 4.23 to 4.27 mV between 12 and
-  32 periods), because X1 is still settling from the DAC pulse when it is sampled. ``offset_post.py`` uses a charge
-  balance on C1 instead: the DAC pulses counted from UP and DN plus the change of X1 over b1, read at two quiet
-  moments. On one mismatch draw, 16/12 and 64/32 periods gave offsets of -1.2502 and -1.2504 mV.
+  32 periods), because X1 is still settling from the DAC pulse when it is sampled. ``offset_post.py`` then took a
+  charge balance on C1 instead: the DAC pulses counted from UP and DN plus the change of X1 over b1, read at two
+  quiet moments. On one mismatch draw, 16/12 and 64/32 periods gave offsets of -1.2502 and -1.2504 mV. It now fits
+  X1's ramp (Chop path).
 - The circuit's b1 and u_fs are 109 mV and 4.19 mV at tt, 90 mV and 3.69 mV at ss_cold, 129 mV and 5.06 mV at
   ff_hot (offset bench, no mismatch). The bench measures both in every sample.
 - The release of the integrators comes about 1.2 ns after CLK rises, so the Gm integrates for only about half a
@@ -502,7 +547,7 @@ Residual drift of the whole readout
 A shorter form of ``make mismatch``'s drift run was made on the chopped readout (``signoff sim
 signoff/bridgekey.toml offset --schematic --corner tt``, 12 seeds at 27 C and 1.2 V, of which the first four,
 run at a low priority beside a CI run, passed the bench's 15-minute limit, and seeds 1 to 6 at each temperature and
-supply limit, on e19796e, measured by the final ``benches/offset_post.py``). Two dies
+supply limit, on e19796e, read by the ``benches/offset_post.py`` of 48b51e1). Two dies
 (5 and 6) have all five conditions. Their residual moved by 5.9, 5.7 and 6.8 uV rms at 0 C and 1.08 V, 0 C and
 1.32 V, and 85 C and 1.32 V. At 85 C and 1.08 V four of the six dies moved to -85, -115, -116 and -107 uV, while
 their other three limits lay within about 30 uV of each other, and two stayed within 10 uV. In one of them X1 at the

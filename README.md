@@ -30,8 +30,9 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
 ## Results
 
 The circuit figures below come from the `signoff run` that `.ci/run` made on revision e19796e in a clean clone; the
-offset bench's were measured again from that run's traces by the final `benches/offset_post.py`, which reads X1 where
-the DAC has settled (design notes). The model's figures come from `signoff sim signoff/bridgekey.toml model` at each corner on revision b30d9e6, which
+offset bench's were measured again from that run's traces by the `benches/offset_post.py` of 48b51e1. The present
+script, which fits X1's ramp apart from the DAC pulses' own steps, has not read those traces again (design notes).
+The model's figures come from `signoff sim signoff/bridgekey.toml model` at each corner on revision b30d9e6, which
 differs from e19796e only in how the model takes the bridge cells' drift (design notes); the CI run on e19796e
 missed the row unstable_bits_chopped there with 1.07% at ff_hot. gm_fc and int1 are drawn, and every bench that
 holds them simulates their extracted layout (capacitance only); the other blocks are schematics with estimated
