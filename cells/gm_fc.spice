@@ -14,14 +14,14 @@ xmpw bcn igm vdd vdd sg13_lv_pmos w=5u l=2u               ; 2.5 uA into the casc
 xmwt bcn bcn bwb vss sg13_lv_nmos w=0.5u l=2.7u           ; weak, puts the fold nodes 70 to 80 mV above the sinks' saturation
 xmwb bwb bn bwx vss sg13_lv_nmos w=6.67u l=10u            ; twice a sink's width for its current, so in triode
 xmwx bwx en vss vss sg13_lv_nmos w=2u l=0.13u             ; power-down cut
-xmpk bp bp vdd vdd sg13_lv_pmos w=1u l=2.8u               ; weak diode, leaves the loads 80 mV above their saturation at 1.08 V and 85 C
+xmpk bp bp vdd vdd sg13_lv_pmos w=1u l=2.5u               ; weak diode, shares the PMOS stack between the loads and the p-cascodes
 xmnk bp bcb bpx vss sg13_lv_nmos w=8u l=2u ng=4           ; 2.5 uA, a copy of the tail diode, whose saturation voltage is lower than a sink's
 xmnkx bpx en vss vss sg13_lv_nmos w=2u l=0.13u            ; power-down cut
 
 * INPUT PAIR
 xmt tail igm vdd vdd sg13_lv_pmos w=40u l=2u ng=4         ; 20 uA tail
-xmi1 fp inp tail vdd sg13_lv_pmos w=120u l=1u ng=12       ; 120 um2 for offset and flicker noise, gm 0.26 mS at 10 uA; 1 um so dl mismatch stays small
-xmi2 fn inn tail vdd sg13_lv_pmos w=120u l=1u ng=12
+xmi1 fp inp tail vdd sg13_lv_pmos w=80u l=1u ng=8         ; 80 um2 in weak inversion, gm 0.22 mS at 10 uA; chopped, so a third less gate for the input chopper to swap
+xmi2 fn inn tail vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * FOLDED CASCODE
 xmn1 fp bn vss vss sg13_lv_nmos w=20u l=10u ng=3          ; 15 uA sink, 200 um2 at 0.2 V overdrive

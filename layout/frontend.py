@@ -508,17 +508,18 @@ def gm_fc(layout):
     d.vline(3, "igm", -14.86, 46.0, 63.6)
 
     # INPUT PAIR
-    # Two rows of twelve fingers in pairs, A B A B A B over B A B A B A, with a dummy at each end.
-    row = ["tail", "tail"] + ["fp", "tail", "fn", "tail"] * 3 + ["tail"]
-    gates = ["tail"] + ["inp", "inp", "inn", "inn"] * 3 + ["tail"]
+    # Two rows of eight fingers in pairs, A B A B over B A B A, with a dummy at each end.
+    row = ["tail", "tail"] + ["fp", "tail", "fn", "tail"] * 2 + ["tail"]
+    gates = ["tail"] + ["inp", "inp", "inn", "inn"] * 2 + ["tail"]
     heads = {"inp": (1, 0), "inn": (1, 1), "tail": (1, 2)}
     tracks = {"tail": [0.6, 9.4], "fp": 4.0, "fn": 5.5}
-    Mos(d, "pmos", 1, 10, gates, row, -9.81, 51.3, heads, tracks)
+    reach = {"inp": -4.0, "inn": 4.0, "fp": -2.0, "fn": 2.0}
+    Mos(d, "pmos", 1, 10, gates, row, -7.05, 51.3, heads, tracks, reach)
     swap = {"fp": "fn", "fn": "fp", "inp": "inn", "inn": "inp"}
-    Mos(d, "pmos", 1, 10, [swap.get(net, net) for net in gates], [swap.get(net, net) for net in row], -9.81, 64.0,
-        heads, tracks)
+    Mos(d, "pmos", 1, 10, [swap.get(net, net) for net in gates], [swap.get(net, net) for net in row], -7.05, 64.0,
+        heads, tracks, reach)
     for side in (-1, 1):
-        d.vline(3, "tail", side * 8.8, 51.9, 75.6)
+        d.vline(3, "tail", side * 6.21, 51.9, 75.6)
         d.vline(3, "inp" if side < 0 else "inn", side * 4.0, 61.7 if side < 0 else 62.3, 74.4 if side < 0 else 75.0)
         d.vline(3, "fp" if side < 0 else "fn", side * 2.0, 7.6 if side < 0 else 9.6, 68.0 if side < 0 else 69.5)
 
@@ -538,7 +539,7 @@ def gm_fc(layout):
     d.vline(3, "vdd", 14.53, 67.0, 76.9)
     d.hline(2, "igm", 63.6, -18.16, 15.72)
     d.vline(3, "igm", 14.5, 61.7, 63.6)
-    Mos(d, "pmos", 2.8, 1, ["bp"], ["bp", "vdd"], 12.0, 69.6, {"bp": (1, 0)}, {"bp": 0.5}, {"bp": 8.1}, {"vdd": 76.9})
+    Mos(d, "pmos", 2.5, 1, ["bp"], ["bp", "vdd"], 12.0, 69.6, {"bp": (1, 0)}, {"bp": 0.5}, {"bp": 8.1}, {"vdd": 76.9})
     d.vline(2, "bp", 12.15, 70.1, 71.0)
     for side in (-1, 1):
         d.tap("ntap1", side * 10.9 - 0.5, 51.3, 1, 24.6, "vdd")
