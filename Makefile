@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column column-wait crossings layout layout-png mismatch rtl test test-python test-rtl signoff loop datasheet-plots clean
+.PHONY: all column column-wait crossings drift layout layout-png mismatch rtl test test-python test-rtl signoff loop datasheet-plots clean
 
 all: column
 
@@ -26,6 +26,14 @@ mismatch: rtl layout
 	-signoff sim signoff/bridgekey.toml bridge_cell -j $(JOBS) --schematic --corner tt --samples 300 --out $(MISMATCH)/bridge
 	python3 -m tools.mismatch_record $(MISMATCH) > $(MISMATCH)/record.txt
 	cat $(MISMATCH)/record.txt
+
+# The drift part alone: 30 dies at 27 C and 1.2 V and at the four temperature and supply limits, about 10 CPU-hours
+# less than the whole record.
+drift: rtl layout
+	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --out $(MISMATCH)/tt
+	-signoff sim signoff/bridgekey.toml offset -j $(JOBS) --schematic --corner tt --samples 30 --at temp=0,85 --at vdd=1.08,1.32 --out $(MISMATCH)/drift
+	python3 -m tools.mismatch_record --drift $(MISMATCH) > $(MISMATCH)/drift.txt
+	cat $(MISMATCH)/drift.txt
 
 rtl:
 	$(MAKE) -C rtl cosim

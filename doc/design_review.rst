@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan
 by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
 and a review of the first cut, which ran the benches, added F1 to F6. The review of the built macro and of the
-chopped Gm's plan added M1 to M4, N1, P3, P4 and P5. Each row gives the failing case, its severity,
+chopped Gm's plan added M1 to M4, N1, P3, P4 and P5, and the review of the chopped Gm and of its repair plan
+added C1 to C7 and H1 to H5. Each row gives the failing case, its severity,
 the fix (or the reason for none), and the test or run that covers it. "Open" would mean that the covering run is not
 part of the project yet, and no row is open now. Figures in the table come from ngspice runs of the schematics,
 except where a row names the extracted layout of gm_fc and int1.
@@ -216,3 +217,87 @@ except where a row names the extracted layout of gm_fc and int1.
      - A chopped cut of the column was timed before the other benches were rerun (design notes), and the offset
        bench converts 8 periods a phase instead of 12.
      - CI wall time printed by ``.ci/run``; bench times in the README.
+   * - C1
+     - At tt, 85 C and 1.08 V the Gm's loads (W/L 0.5) needed 0.89 V of gate drive, the CMFB reference pair was in
+       deep triode, the summing nodes' common mode fell 158 mV below vcm, and the NMOS cascodes and int1's tail left
+       saturation. The reference pair and the loads were in triode at every corner. Every function row still passed.
+     - Serious
+     - Loads of W/L 4, CMFB sense gates behind the output chopper, a reference of its own for the summing nodes
+       (vcmg, 0.51 VDD from bias_gen), low-overdrive cascodes with retuned bias diodes, an 80 um2 input pair, and
+       int1's CMFB pair three times wider. Every listed device keeps XXHEADROOM.
+     - ``headroom`` bench: rows headroom (at least 50 mV at every corner, zero input and full scale) and
+       headroom_ss_hot (ss, 85 C, 1.08 V); ``make crossings`` (headroom at every crossing).
+   * - C2
+     - int1 holds SUMP - SUMN at its offset V1, and each toggle swaps it across the Gm's 115 fF of output
+       capacitance, so 2 C_o V1 reaches C1 with one sign every period: most of the 30 uV residual at tt and a shift
+       of up to -116 uV at 85 C and 1.08 V.
+     - Serious
+     - The Gm's CMFB sense gates moved to the summing-node side, which does not toggle, and each cascode has its
+       drain between two fingers: C_o is 14 to 20 fF a side (budget 60 fF), and with the headroom repaired G_o stays
+       small at every limit.
+     - ``offset`` bench: project row offset_residual (sigma of 30 samples at most 20 uV); ``make drift`` (30 dies at
+       the four limits, design notes).
+   * - C3
+     - The model's chopped copies held SUMP = SUMN with a 0 V source, so they could not see C2.
+     - Serious
+     - Each copy holds the input chopper, the Gm, the output chopper and int1, released at a falling edge, and the
+       current at the summing-node side of the output chopper is integrated through a 0 V sensor.
+     - ``model`` bench at every corner (unstable_bits_chopped, dies_over_3pct); copies against the offset bench and
+       the drift run in the design notes.
+   * - C4
+     - CI took 1911 s in a clean run and 2356 s at the landing; column_word alone 1336 s, and the readout fault's
+       serial rerun of the model bench 333 s.
+     - Serious
+     - XXCI
+     - CI wall time printed by ``.ci/run``; the README's run-time table.
+   * - C5
+     - Seed 4 read +6.7 uV where its vote-free X1 slope gives -31 uV: a DN pulse fell between the two final X1
+       reads and half of it was added back with an estimated b1.
+     - Minor
+     - X1 is read before every rising edge and fitted with a ramp, the chop triangle and each phase's own pulse
+       steps, so the offset is a ratio of ramps and holds no b1.
+     - ``tests/test_offset_post.py`` (synthetic traces with a pulse between the reads, both orders); ``offset``
+       bench.
+   * - C6
+     - The input chopper swaps about 1 pF of Gm gate a side, a switched-capacitor load on the bridge: the cells
+       read 4.5% lower at the sense nodes with CHOP high and u_fs rose by 20%.
+     - Minor
+     - The input pair is 80 um2 a side instead of 120 (its offset and flicker are chopped). The datasheet states
+       the cost.
+     - ``column`` bench with CHOP high and low (dV of each cell); datasheet.
+   * - C7
+     - The README's figures came from three different runs.
+     - Minor
+     - Every figure in the README and the datasheet comes from the CI run of the final revision, except those that
+       name another run (the drift run and the crossings, outside CI).
+     - README and datasheet.
+   * - H1
+     - One common mode cannot give 50 mV everywhere at 1.08 V: the NMOS side needs about 0.56 V at the summing
+       nodes, where the NMOS output chopper has little overdrive, and vcm also sets int2, the comparators and the DAC.
+     - Serious
+     - The summing nodes take vcmg (61.25/120 of VDD) from a tap of bias_gen's divider, and X1, int2 and the
+       comparators keep vcm. The DAC dumps into vcmg. The output chopper stays NMOS: at full scale it drops 1.2 to
+       4.4 mV. int1's CMFB pair, not its tail, was resized.
+     - ``headroom`` bench (out_drop_mv); ``frontend_loops``.
+   * - H2
+     - C1's fixes add capacitance on the toggled nodes that C2 must take away.
+     - Serious
+     - One redraw: the CMFB sense gates left the toggled nodes, the cascodes share their drain strips, and C_o was
+       measured at 14 to 20 fF a side.
+     - Design notes (AC drive of the extracted gm_fc's output); ``offset`` bench.
+   * - H3
+     - The drift run's 10 uV rms is an upper bound, and the binding figure is the model's unstable bits.
+     - Serious
+     - residual-drift-85c-1v08 leaves the pending list only with the drift run recorded and the model, with int1 in
+       its copies, at 1% or less at every corner.
+     - ``make drift``; ``model`` bench.
+   * - H4
+     - The copies with int1 lengthen the model bench, whose rerun for the readout fault is serial.
+     - Minor
+     - XXH4
+     - CI wall time; the model bench's time in the README.
+   * - H5
+     - Loads of higher gm could take CHOP low over the specification's 3%.
+     - Minor
+     - XXH5
+     - ``model`` bench, CHOP low figures printed; datasheet.

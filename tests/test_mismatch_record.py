@@ -1,10 +1,15 @@
 import math
 import random
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from tools.mismatch_record import (LIMITS, RecordError, drift_table, ratio_interval, samples, sigma_interval,
                                    unstable_share)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_sample(folder, where, seed, text, name="post.log"):
@@ -78,3 +83,27 @@ def test_drift_is_taken_against_the_same_seed():
         drift_table(reference, swept, 2.83)
     with pytest.raises(RecordError, match="no typical run"):
         drift_table({1: 0.5}, {f"tt_{limit}": {1: 0.6, 2: -0.5} for limit in LIMITS}, 2.83)
+
+
+def sample(folder, where, seed, offset, bridge=0.0):
+    write_sample(folder, where, seed, f"offset_mv = {offset}\nbridge_mv = {bridge}\n")
+
+
+def test_drift_record_alone(tmp_path):
+    typical = tmp_path / "tt" / "spec" / "offset"
+    swept = tmp_path / "drift" / "spec" / "offset"
+    for seed, (offset, bridge) in enumerate(((0.010, 2.0), (-0.010, -3.0), (0.004, 1.0)), 1):
+        sample(typical, "tt", seed, offset, bridge)
+        for limit in LIMITS:
+            sample(swept, f"tt_{limit}", seed, offset + (0.003 if limit == LIMITS[2] else 0.0))
+    result = subprocess.run([sys.executable, "-m", "tools.mismatch_record", "--drift", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "sigma 10.3 uV, mean +1.3 uV" in result.stdout
+    assert f"{LIMITS[2]}: 3 seeds, drift 3.0 uV rms" in result.stdout
+    assert f"{LIMITS[0]}: 3 seeds, drift 0.0 uV rms" in result.stdout
+    for path in (swept / f"tt_{LIMITS[3]}_sample_2").iterdir():
+        path.unlink()
+    result = subprocess.run([sys.executable, "-m", "tools.mismatch_record", "--drift", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "no figure offset_mv" in result.stderr

@@ -105,8 +105,18 @@ def drift_table(reference, swept, bridge_sigma):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="the out folder of make mismatch")
+    parser.add_argument("--drift", action="store_true", help="the drift part alone, as make drift leaves it")
     args = parser.parse_args()
     top = args.folder
+    if args.drift:
+        try:
+            offset = samples(top / "tt" / "spec" / "offset", "offset_mv")["tt"]
+            bridge = samples(top / "tt" / "spec" / "offset", "bridge_mv")["tt"]
+            swept = samples(top / "drift" / "spec" / "offset", "offset_mv")
+            print_drift(offset, bridge, swept)
+        except (OSError, RecordError) as error:
+            sys.exit(f"mismatch_record: {error}")
+        return
     try:
         offset = samples(top / "tt" / "spec" / "offset", "offset_mv")["tt"]
         bridge = samples(top / "tt" / "spec" / "offset", "bridge_mv")["tt"]
@@ -131,7 +141,14 @@ def main():
         cells = "  ".join(f"{corners[where].get(seed, math.nan):+8.3f}" for where in sorted(corners))
         print(f"{seed:4}  {offset.get(seed, math.nan):+7.3f} {cells}")
 
+    print_drift(offset, bridge, swept)
+
+
+def print_drift(offset, bridge, swept):
     sigma = statistics.stdev(bridge.values())
+    residual = statistics.stdev(offset.values())
+    print(f"residual at 27 C and 1.2 V: {len(offset)} samples, sigma {residual * 1e3:.1f} uV, "
+          f"mean {statistics.mean(offset.values()) * 1e3:+.1f} uV")
     print(f"offset drift against 27 C and 1.2 V, tt process, unstable share at a bridge sigma of {sigma:.3f} mV")
     for limit, count, rms, share in drift_table(offset, swept, sigma):
         print(f"{limit}: {count} seeds, drift {rms * 1e3:.1f} uV rms, {100 * share:.2f}% unstable")
