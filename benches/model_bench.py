@@ -21,8 +21,7 @@ DECKS = os.path.join(ROOT, "benches", "model")
 GM_COPIES = 8       # for the mean transconductance; the offsets come from the chopped copies
 BRIDGE_COPIES = 160
 CHOPPED_COPIES = 24
-CHOP_START = 70e-9   # after the first toggle at 25 ns has settled
-CHOP_END = 180e-9
+CHOP_END = 205e-9    # the first whole chop period after the release, read from 100 to 200 ns
 DIES = 100
 SEED = 7
 
@@ -174,26 +173,43 @@ def offsets(runner, conditions):
 
 
 def chopped(runner, conditions, gms):
-    """Residual offset and own offset of the chopped Gm copies at each condition, from a transient over one whole
-    chop period after one period of settling: the mean output current is the residual, and half the difference
-    between the straight and crossed halves is the Gm's own offset, each over the condition's mean
-    transconductance."""
+    """Residual offset and own offset of the chopped front-end copies at each condition, over the DC copies' mean
+    transconductance there. Each copy integrates what int1 takes from its output chopper, and the window is the
+    first whole chop period after the release.
+
+    The window was chosen on scratch runs of this deck on the schematic (tt at 27 C and 1.2 V, ss at 0 C and 85 C
+    and 1.08 V): one chop period later the 24 residuals moved by 0.01 uV rms against a sigma of 8 uV. A 1 mV step on
+    the copies gave a chopped transconductance within 2% of the DC copies', so those refer both offsets to the input.
+    Each condition starts from one copy's operating point, which saves the copies' gmin stepping."""
     residuals, owns = [], []
+    instance = "vdd vss incm vcmsrc vcmgsrc en enb ch1 ch2 rst rstb chopped_copy"
     charges = " ".join(f"v(xc{k}.charge)" for k in range(1, CHOPPED_COPIES + 1))
     for index, ((temp, vdd), gm) in enumerate(zip(conditions, gms)):
-        lines = [f"xc{k} vdd vss incm vcm en enb ch1 ch2 chopped_copy" for k in range(1, CHOPPED_COPIES + 1)]
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(ch1) {charges}",
-                  f"tran 1n {CHOP_END * 1e9:g}n", f"wrdata chopped.txt v(ch1) {charges}", ".endc", ""]
+        with open(runner.path("copies.spice"), "w") as handle:
+            handle.write(f"xc1 {instance}\n.control\nop\nprint all > single.txt\n.endc\n")
+        runner.run(f"chopped_single_{index}", "chopped.sp", temp, vdd, mismatch=True)
+        start = blocks.operating_point(runner.path("single.txt"), "xc1")
+        start.pop("charge", None)
+
+        # The integrating capacitors start empty. At the operating point their sources already carry each copy's
+        # output current, which would charge them to kilovolts on rshunt and leak into the window.
+        lines = [f"xc{k} {instance}" for k in range(1, CHOPPED_COPIES + 1)]
+        lines += [".nodeset " + " ".join(f"v(xc{k}.{node})={value:.6g}" for node, value in start.items())
+                  for k in range(1, CHOPPED_COPIES + 1)]
+        lines += [".ic " + " ".join(f"v(xc{k}.charge)=0" for k in range(1, CHOPPED_COPIES + 1))]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(ch1) v(rstb) {charges}",
+                  f"tran 1n {CHOP_END * 1e9:g}n", f"wrdata chopped.txt v(ch1) v(rstb) {charges}", ".endc", ""]
         with open(runner.path("copies.spice"), "w") as handle:
             handle.write("\n".join(lines))
         runner.run(f"chopped_{index}", "chopped.sp", temp, vdd, mismatch=True)
         wave = load_wrdata(runner.path("chopped.txt"))
         found = [wave[name] for name in wave if name.endswith(".charge)")]
-        if len(found) != CHOPPED_COPIES:
-            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected")
+        if len(found) != CHOPPED_COPIES or "v(rstb)" not in wave or "v(ch1)" not in wave:
+            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected, or no "
+                             f"chop phase or reset")
         # 1 pF turns a volt into a picocoulomb
-        residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], np.array(found) * 1e-12, vdd / 2,
-                                               CHOP_START)
+        residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], wave["v(rstb)"],
+                                               np.array(found) * 1e-12, vdd / 2)
         residuals.append(residual / gm)
         owns.append(own / gm)
     return np.array(residuals), np.array(owns)
@@ -294,9 +310,9 @@ def main():
               f"{np.sqrt(noise['straight'].flicker / 1e3) * 1e9:.1f} (CHOP low) and "
               f"{np.sqrt(noise['chopped'].flicker / 1e3) * 1e9:.1f} (CHOP high) nV/rtHz at 1 kHz, "
               f"Gm offset sigma {own.std(ddof=1) * 1e3:.4f} mV, drift rms {rms(own - owns[0]) * 1e6:.1f} uV, "
-              f"chopped residual sigma {residual.std(ddof=1) * 1e6:.2f} uV, drift rms "
-              f"{rms(residual - residuals[0]) * 1e6:.2f} uV, bridge dV x{scale:.4f}, each cell's own drift rms "
-              f"{drift * 1e6:.3f} uV")
+              f"chopped residual sigma {residual.std(ddof=1) * 1e6:.2f} uV, mean {residual.mean() * 1e6:+.2f} uV, "
+              f"drift rms {rms(residual - residuals[0]) * 1e6:.2f} uV, bridge dV x{scale:.4f}, "
+              f"each cell's own drift rms {drift * 1e6:.3f} uV")
     print(f"model: 2 mV cell, dV {strong.dv * 1e3:.4f} mV, transistors {strong.cycles} periods, model {model_cycles[0]}")
     print(f"model: 0.05 mV cell, dV {weak.dv * 1e3:.4f} mV, transistors {weak.cycles} periods, model {model_cycles[1]}")
     for mode, (mode_shares, _) in results.items():

@@ -204,21 +204,52 @@ def offset_nulls(table, step=1e-3):
     return -low / gm, gm
 
 
-def chopped_offsets(time, phase, charges, half, start, halves=2):
-    """Residual and own offset currents of chopped copies, from the charge each has delivered (one row a copy)
-    over `halves` chop half-periods after start: the mean current over all of them, and half the difference
-    between the mean currents while the straight phase is high and while it is low."""
+def operating_point(path, instance):
+    """Node voltages of one instance, its subcircuits' nodes included, from an ngspice 'print all' listing."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(rf"\s*{re.escape(instance)}\.(\S+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    value = np.nan
+                if not np.isfinite(value):
+                    raise TraceError(f"{path}: not a voltage in {line.strip()!r}")
+                found[match.group(1)] = value
+    if not found:
+        raise TraceError(f"{path}: no node of {instance}")
+    return found
+
+
+def chopped_offsets(time, phase, released, charges, half):
+    """Residual and own offset currents of chopped copies, from the charge each has delivered (one row a copy).
+
+    The window is the first whole chop period after the release (the rise of `released`), read from the middle of
+    the half period that follows the first toggle, so that no end of it falls on a toggle's charge. The residual is
+    the mean current over that window. The own offset is half the difference between the mean currents of the
+    straight half (phase high) and the crossed half, taken between the first three toggles."""
+    charges = np.atleast_2d(np.asarray(charges, dtype=float))
+    if charges.shape[1] != len(time) or not np.all(np.isfinite(charges)):
+        raise TraceError(f"{charges.shape[1]} finite charge points a copy expected for {len(time)} times")
+    releases = crossings(time, released, half)
+    if not len(releases):
+        raise TraceError("the copies are never released")
     edges = np.sort(np.concatenate((crossings(time, phase, half), crossings(time, phase, half, rising=False))))
-    edges = edges[edges > start]
-    if len(edges) < halves + 1 or halves % 2:
-        raise TraceError(f"{len(edges)} chop edges after {start * 1e9:g} ns, {halves + 1} needed for {halves} halves")
-    charges = np.atleast_2d(charges)
-    straight = value_at(time, phase, (edges[0] + edges[1]) / 2) > half
-    signs = np.where(np.arange(halves) % 2 == 0, 1, -1) * (1 if straight else -1)
-    at = np.array([value_at(time, charge, edges[:halves + 1]) for charge in charges])
-    means = np.diff(at, axis=1) / np.diff(edges[:halves + 1])
-    residual = (at[:, -1] - at[:, 0]) / (edges[halves] - edges[0])
-    own = np.mean(means * signs, axis=1)
+    edges = edges[edges > releases[0]][:3]
+    if len(edges) < 3:
+        raise TraceError(f"{len(edges)} chop toggles after the release, 3 needed")
+    start = (edges[0] + edges[1]) / 2
+    stop = start + edges[2] - edges[0]
+    if stop > time[-1]:
+        raise TraceError(f"the trace ends at {time[-1] * 1e9:g} ns, before a whole chop period after the release at "
+                         f"{releases[0] * 1e9:g} ns")
+    straight = value_at(time, phase, start) > half
+    at = np.array([value_at(time, charge, np.array([start, stop, *edges])) for charge in charges])
+    residual = (at[:, 1] - at[:, 0]) / (stop - start)
+    means = np.diff(at[:, 2:], axis=1) / np.diff(edges)
+    own = (means[:, 0] - means[:, 1]) / 2 * (1 if straight else -1)
     return residual, own
 
 

@@ -220,33 +220,92 @@ def test_staircase_with_a_wide_uneven_stretch_fails():
         staircase_threshold(wave, (("staira", "q2a"), ("stairb", "q2b")), rises, falls, 0.6)
 
 
-def chop_wave(residual, own, gap=0.4e-9):
-    """Chop phase and delivered charge of a copy whose current is residual + own while the straight phase is on."""
-    time = np.linspace(0, 200e-9, 20001)
+def test_operating_point_keeps_one_instance_and_its_subcircuits(tmp_path):
+    listing = tmp_path / "single.txt"
+    listing.write_text("ch1 = 0.000000e+00\nxc1.sump = 6.125000e-01\nxc1.xgm.fp = -1.5e-03\n"
+                       "xc10.sump = 9.9e-01\nn.xc1.xgm.xmb.nsg13_lv_pmos#gp = 7.0e-01\n")
+    assert blocks.operating_point(listing, "xc1") == {"sump": 0.6125, "xgm.fp": -1.5e-3}
+
+
+def test_operating_point_refuses_a_listing_without_the_instance_or_with_garbage(tmp_path):
+    listing = tmp_path / "single.txt"
+    listing.write_text("ch1 = 0.000000e+00\nxc2.sump = 6.1e-01\n")
+    with pytest.raises(TraceError):
+        blocks.operating_point(listing, "xc1")
+    for garbage in ("nan", "1.2.3"):
+        listing.write_text(f"xc1.sump = 6.1e-01\nxc1.sumn = {garbage}\n")
+        with pytest.raises(TraceError):
+            blocks.operating_point(listing, "xc1")
+    with pytest.raises(OSError):
+        blocks.operating_point(tmp_path / "missing.txt", "xc1")
+
+
+def chop_wave(residual, own, toggle=0.0, release=50.9e-9, stop=210e-9, gap=0.4e-9):
+    """Chop phase, reset and delivered charge of a copy whose current is residual + own while the straight phase is
+    on, and which takes `toggle` of charge at every toggle."""
+    time = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
     phase_time = (time - 25e-9) % 100e-9
     straight = (time > 25e-9 + gap) & (phase_time > gap) & (phase_time < 50e-9)
     phase = np.where(straight, 1.2, 0.0)
+    reset = np.where(time > release, 1.2, 0.0)
     sign = np.where(phase_time < 50e-9, 1.0, -1.0)
     sign[time < 25e-9] = -1.0
     current = residual + own * sign
     charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
-    return time, phase, charge
+    toggles = np.arange(25e-9, stop, 50e-9)
+    charge += toggle * np.clip((time[:, None] - toggles[None, :]) / gap + 0.5, 0, 1).sum(axis=1)
+    return time, phase, reset, charge
 
 
 def test_chopped_offsets_known_answer_in_both_signs():
     for residual, own in ((3e-9, 120e-9), (-2e-9, -80e-9)):
-        time, phase, charge = chop_wave(residual, own)
-        found = blocks.chopped_offsets(time, phase, np.vstack((charge, 2 * charge)), 0.6, 70e-9)
-        assert found[0] == pytest.approx([residual, 2 * residual], rel=0.02)
-        assert found[1] == pytest.approx([own, 2 * own], rel=0.02)
+        time, phase, reset, charge = chop_wave(residual, own)
+        found = blocks.chopped_offsets(time, phase, reset, np.vstack((charge, 2 * charge)), 0.6)
+        assert found[0] == pytest.approx([residual, 2 * residual], rel=0.01)
+        assert found[1] == pytest.approx([own, 2 * own], rel=0.01)
 
 
-def test_chopped_offsets_need_whole_chop_periods():
-    time, phase, charge = chop_wave(1e-9, 50e-9)
+def test_chopped_offsets_count_the_charge_of_every_toggle():
+    # 100 aC at each of the window's two toggles is 2 nA over its 100 ns.
+    for toggle in (100e-18, -100e-18):
+        time, phase, reset, charge = chop_wave(3e-9, 120e-9, toggle=toggle)
+        residual, own = blocks.chopped_offsets(time, phase, reset, charge, 0.6)
+        assert residual[0] == pytest.approx(3e-9 + toggle / 50e-9, rel=0.01)
+        assert own[0] == pytest.approx(120e-9, rel=0.02)
+
+
+def settling(time, start, stop, current=400e-9):
+    """Charge of a current that flows only from start to stop."""
+    return current * np.clip(time - start, 0, stop - start)
+
+
+def test_chopped_offsets_read_the_first_chop_period_after_the_release():
+    # The straight phase opens the window after the later release, the crossed one after the earlier. A current
+    # up to 1 ns inside the ends of the residual's window or before the own offset's halves leaves them unchanged.
+    for release, stop in ((50.9e-9, 210e-9), (100.9e-9, 260e-9)):
+        time, phase, reset, charge = chop_wave(3e-9, 120e-9, release=release, stop=stop)
+        first = 25e-9 + 50e-9 * np.ceil((release - 25e-9) / 50e-9)
+        before = charge + settling(time, 0, first - 1e-9)
+        residual, own = blocks.chopped_offsets(time, phase, reset, before, 0.6)
+        assert own[0] == pytest.approx(120e-9, rel=0.01)
+        late = before + settling(time, first, first + 24e-9) + settling(time, first + 126e-9, stop)
+        residual, own = blocks.chopped_offsets(time, phase, reset, late, 0.6)
+        assert residual[0] == pytest.approx(3e-9, rel=0.01)
+
+
+def test_chopped_offsets_refuse_short_or_garbled_traces():
+    time, phase, reset, charge = chop_wave(1e-9, 50e-9)
+    short = time < 190e-9
     with pytest.raises(TraceError):
-        blocks.chopped_offsets(time, phase, charge, 0.6, 150e-9)
+        blocks.chopped_offsets(time[short], phase[short], reset[short], charge[short], 0.6)
     with pytest.raises(TraceError):
-        blocks.chopped_offsets(time, phase, charge, 0.6, 70e-9, halves=3)
+        blocks.chopped_offsets(time, phase, np.zeros_like(time), charge, 0.6)
+    with pytest.raises(TraceError):
+        blocks.chopped_offsets(time, phase, reset, charge[:-5], 0.6)
+    broken = charge.copy()
+    broken[1000] = np.nan
+    with pytest.raises(TraceError):
+        blocks.chopped_offsets(time, phase, reset, broken, 0.6)
 
 
 def test_vote_gap_known_answers_in_both_orders():
