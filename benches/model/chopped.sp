@@ -3,7 +3,8 @@ model chopped: residual offset of chopped front ends with their first integrator
 * int1 holds the summing nodes at its own offset, which the Gm's chopped outputs take up again at every toggle.
 * A 0 V source on each summing node, between the output chopper and int1, carries what int1 integrates, and half
 * their difference is integrated on 1 pF by current-controlled sources (1 mV a fC), because the printed points
-* miss the charge of each toggle. copies.spice, which the model bench writes, holds the instances and the transient.
+* miss the charge of each toggle. A positive input draws current out of sump, so the charge is taken from sumn to
+* sump and grows with the input. copies.spice, which the model bench writes, holds the instances and the transient.
 .option rshunt=1e10 klu
 vss vss 0 0
 vsupply vdd 0 {vdd}
@@ -73,8 +74,8 @@ cw_gop gop vss 5f
 cw_gon gon vss 5f
 
 * DIFFERENTIAL CHARGE
-fchargep 0 charge vsensp 0.5
-fchargen charge 0 vsensn 0.5
+fchargep charge 0 vsensp 0.5
+fchargen 0 charge vsensn 0.5
 ccharge charge 0 1p
 .ends chopped_copy
 
