@@ -21,7 +21,7 @@ DECKS = os.path.join(ROOT, "benches", "model")
 GM_COPIES = 8       # for the mean transconductance; the offsets come from the chopped copies
 BRIDGE_COPIES = 160
 CHOPPED_COPIES = 24
-CHOP_END = 205e-9    # the first whole chop period after the release, read from 100 to 200 ns
+CHOP_END = 155e-9    # the first whole chop period after the release, read from 50 to 150 ns
 DIES = 100
 SEED = 7
 
@@ -178,9 +178,10 @@ def chopped(runner, conditions, gms):
     first whole chop period after the release.
 
     The window was chosen on scratch runs of this deck on the schematic (tt at 27 C and 1.2 V, ss at 0 C and 85 C
-    and 1.08 V): one chop period later the 24 residuals moved by 0.01 uV rms against a sigma of 8 uV. A 1 mV step on
-    the copies gave a chopped transconductance within 2% of the DC copies', so those refer both offsets to the input.
-    Each condition starts from one copy's operating point, which saves the copies' gmin stepping."""
+    and 1.08 V): a window one or two chop periods later moved the 24 residuals by 0.01 uV rms against a sigma of
+    8 uV. A 1 mV step on the copies gave a chopped transconductance within 2% of the DC copies', so those refer both
+    offsets to the input. Each condition starts from one copy's operating point, which saves the copies' gmin
+    stepping."""
     residuals, owns = [], []
     instance = "vdd vss incm vcmsrc vcmgsrc en enb ch1 ch2 rst rstb chopped_copy"
     charges = " ".join(f"v(xc{k}.charge)" for k in range(1, CHOPPED_COPIES + 1))

@@ -240,7 +240,7 @@ def test_operating_point_refuses_a_listing_without_the_instance_or_with_garbage(
         blocks.operating_point(tmp_path / "missing.txt", "xc1")
 
 
-def chop_wave(residual, own, toggle=0.0, release=50.9e-9, stop=210e-9, gap=0.4e-9):
+def chop_wave(residual, own, toggle=0.0, release=0.9e-9, stop=160e-9, gap=0.4e-9):
     """Chop phase, reset and delivered charge of a copy whose current is residual + own while the straight phase is
     on, and which takes `toggle` of charge at every toggle."""
     time = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
@@ -282,7 +282,7 @@ def settling(time, start, stop, current=400e-9):
 def test_chopped_offsets_read_the_first_chop_period_after_the_release():
     # The straight phase opens the window after the later release, the crossed one after the earlier. A current
     # up to 1 ns inside the ends of the residual's window or before the own offset's halves leaves them unchanged.
-    for release, stop in ((50.9e-9, 210e-9), (100.9e-9, 260e-9)):
+    for release, stop in ((0.9e-9, 160e-9), (50.9e-9, 210e-9)):
         time, phase, reset, charge = chop_wave(3e-9, 120e-9, release=release, stop=stop)
         first = 25e-9 + 50e-9 * np.ceil((release - 25e-9) / 50e-9)
         before = charge + settling(time, 0, first - 1e-9)
@@ -295,7 +295,7 @@ def test_chopped_offsets_read_the_first_chop_period_after_the_release():
 
 def test_chopped_offsets_refuse_short_or_garbled_traces():
     time, phase, reset, charge = chop_wave(1e-9, 50e-9)
-    short = time < 190e-9
+    short = time < 140e-9
     with pytest.raises(TraceError):
         blocks.chopped_offsets(time[short], phase[short], reset[short], charge[short], 0.6)
     with pytest.raises(TraceError):

@@ -15,14 +15,15 @@ vvcmg vcmgsrc 0 {vdd*61.25/120}
 vcmin incm 0 0.17
 
 * CHOP PHASES AND RESET
-* CLK rises at 24.7 ns and every 50 ns after. The phases toggle 0.6 ns after each rise with 0.4 ns between them,
-* ch2 holding from the operating point. The integrators are held in reset from the operating point and released
-* 1.2 ns after the CLK fall at 49.7 ns, as in the readout, so the first toggle after the release comes half a
-* period later. Phases and reset reach each copy through 100 ohm and 40 fF of its own.
+* CLK falls at -0.3 ns and rises at 24.7 ns, every 50 ns. The phases toggle 0.6 ns after each rise with 0.4 ns
+* between them, ch2 holding from the operating point. The integrators are held in reset at the operating point and
+* released 1.2 ns after the CLK fall, as in the readout, so the first toggle comes half a period later. A release
+* one period later, after a toggle in reset, moved the 24 residuals by 0.02 uV rms (tt, schematic) and took a
+* fifth longer. Phases and reset reach each copy through 100 ohm and 40 fF of its own.
 vch1 ch1 0 pulse(0 {vdd} 25.4n 200p 200p 49.6n 100n)
 vch2 ch2 0 pulse({vdd} 0 25n 200p 200p 50.4n 100n)
-vrst rst 0 pwl(0 {vdd} 50.8n {vdd} 50.95n 0)
-vrstb rstb 0 pwl(0 0 50.8n 0 50.95n {vdd})
+vrst rst 0 pwl(0 {vdd} 0.8n {vdd} 0.95n 0)
+vrstb rstb 0 pwl(0 0 0.8n 0 0.95n {vdd})
 
 .subckt chopped_copy vdd vss incm vcmsrc vcmgsrc en enb ch1 ch2 rst rstb
 * BIAS
