@@ -205,9 +205,10 @@ def chopped(runner, conditions, gms):
         runner.run(f"chopped_{index}", "chopped.sp", temp, vdd, mismatch=True)
         wave = load_wrdata(runner.path("chopped.txt"))
         found = [wave[name] for name in wave if name.endswith(".charge)")]
-        if len(found) != CHOPPED_COPIES or "v(rstb)" not in wave or "v(ch1)" not in wave:
-            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected, or no "
-                             f"chop phase or reset")
+        if len(found) != CHOPPED_COPIES:
+            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected")
+        if "v(ch1)" not in wave or "v(rstb)" not in wave:
+            raise BenchError(f"chopped_{index}: no chop phase or no reset in the trace")
         # 1 pF turns a volt into a picocoulomb
         residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], wave["v(rstb)"],
                                                np.array(found) * 1e-12, vdd / 2)

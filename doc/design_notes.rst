@@ -108,7 +108,7 @@ chopped Gm copies, which feed a 0 V virtual ground, give 8 to 10 uV over the cor
 the output chopper's injection mismatch at about 2 uV and the input chopper's at 2.0 uV sigma. The copies leave out
 int1 and what its own offset makes through the Gm's output capacitance at each toggle, which is the likely rest; it
 was not simulated apart. The copies' residual drifts by 0.9 to 4.2 uV rms at the four limits over the three corners,
-within the plan's 5 uV.
+within the plan's 5 uV. The copies now hold int1 as well (see "Residual of the copies with int1").
 
 The chopped Gm loses gain at every toggle, because the Gm's gates are recharged from the bridge through the input
 chopper and the fold nodes reverse their signal swing. The model bench's loop deck gives u_fs = 5.31 mV at tt
@@ -440,11 +440,12 @@ every figure from block simulations at its own corner, through the netlists that
   gives the mean transconductance, and the bridge cells give dV over the bridge voltage at each condition, so each
   cell also drifts by the copies' rms change there. The kit's rppd mismatch varies sheet resistance, width and
   length, not the temperature coefficient, so this drift is a lower bound.
-- ``benches/model/chopped.sp`` holds 24 copies of the input chopper, the Gm and the output chopper into a 0 V
-  virtual ground, each with its own mismatch draw, chopped for one period and then one whole chop period at each
-  condition. The mean output current is the chopped Gm's residual, and half the difference between the straight
-  and crossed halves is its own offset, which with CHOP high passes through the chop sign of the loop and with
-  CHOP low is the column's offset.
+- ``benches/model/chopped.sp`` holds 24 copies of the input chopper, the Gm, the output chopper and int1, wired as
+  in the readout, each with its own mismatch draw. The copies are released from reset at a falling edge, and a 0 V
+  source on each summing node gives the current that int1 takes from the output chopper over the first whole chop
+  period after the release. Its mean is the residual, and half the difference between the straight and crossed
+  halves is the Gm's own offset, which with CHOP high passes through the chop sign of the loop and with CHOP low
+  is the column's offset.
 - ``benches/model/column.sp`` is the column deck cut to wake-up, the +2 mV cell and a +0.05 mV cell, on
   transistors with the logic, for the agreement rows: periods of both cells, and the running sum of their
   decisions.
@@ -489,12 +490,67 @@ noise keeps the Gm's flicker.
   chop period after one of settling, 24 copies and a 1 ns step take 45 s. The charge is integrated by the
   simulator itself on a 1 pF capacitor, because the coarser printed points no longer follow the spikes at each
   toggle.
+- With int1 in the copies, the 1 pF integrators first kept at their operating point the current that each copy's
+  summing nodes carried there, and leaked it through the window as 34 nA, a hundred times a residual. They now
+  start empty. The copies' operating point also took gmin stepping, 15 s of a 36 s run at tt, and now starts from
+  one copy's own point.
+- The copies integrated the current from sump to sumn, which falls as the input rises, and the bench divides by
+  the DC copies' transconductance as a magnitude, so every residual and own offset came out with its sign
+  swapped. The charge is now taken from sumn to sump, and a +1 mV step raised it by 108.6 nA (scratch run, tt).
 - Counting the periods in which model and transistors decided differently gave 11 of 43 for a 0.05 mV cell whose
   sequences match but for one early pair of votes. The bench now compares the running sums of the decisions, where
   a vote taken one period apart costs one count.
 - With its 64 DC copies, the five chopped runs, two model runs and the transistor cut in a row, the bench took
   16 minutes at tt. The DC copies are now 8, the loop deck runs beside the transistor cut, and the two modes run
   in two processes.
+
+Residual of the copies with int1
+--------------------------------
+
+int1 holds the summing nodes at its own offset V1, and every chop toggle swaps +-V1 across the Gm's outputs. The
+Gm's output capacitance then takes about 2 C_o V1 from the summing nodes at each toggle, always with one sign,
+and its output conductance adds G_o V1. The model bench's chopped copies hold int1 behind the output chopper, so
+their residual holds this part. The bench (``signoff sim signoff/bridgekey.toml model --schematic`` at tt, ss_cold
+and ff_hot on dca8f09, schematic front end) gives over its 24 copies, with each corner's process at enrolment and
+at the four limits:
+
+========= ============= ========== ========= ================================
+Corner    Condition     Sigma (uV) Mean (uV) Drift from enrolment, rms (uV)
+========= ============= ========== ========= ================================
+tt        27 C, 1.2 V   7.16       +0.19
+tt        0 C, 1.08 V   6.67       +0.13     0.63
+tt        0 C, 1.32 V   6.57       +0.33     1.07
+tt        85 C, 1.08 V  9.04       -0.01     2.20
+tt        85 C, 1.32 V  8.50       +0.16     1.38
+ss_cold   27 C, 1.2 V   7.17       +0.24
+ss_cold   0 C, 1.08 V   6.70       +0.21     0.59
+ss_cold   0 C, 1.32 V   6.53       +0.38     1.06
+ss_cold   85 C, 1.08 V  9.06       +0.09     2.18
+ss_cold   85 C, 1.32 V  8.53       +0.26     1.40
+ff_hot    27 C, 1.2 V   7.14       +0.08
+ff_hot    0 C, 1.08 V   6.66       +0.05     0.63
+ff_hot    0 C, 1.32 V   6.56       +0.22     1.04
+ff_hot    85 C, 1.08 V  9.05       -0.12     2.28
+ff_hot    85 C, 1.32 V  8.50       +0.08     1.44
+========= ============= ========== ========= ================================
+
+The same bench before int1 was added gave 2.8 to 2.9 uV at 27 C and 1.2 V and drifts of 0.4 to 0.7 uV rms (on
+eed24ba, schematic). In a scratch run of the deck at tt, 27 C and 1.2 V, int1's offset (1.48 mV sigma) explained
+80% of the residual's variance, at 0.53 nA per mV of V1, as much as 13 fF recharged by 2 V1 at every toggle
+would carry. The offset bench, which holds the whole readout, gives 9.3 uV sigma and a mean of +2.2 uV over 6
+seeds (``signoff sim signoff/bridgekey.toml offset --schematic --corner tt --samples 6`` on dca8f09). That is 1.3
+times the copies' 7.2 uV at tt, within what 6 and 24 samples allow (about 29% and 14% of a sigma).
+
+A 1 mV step on the copies gave a chopped transconductance within 2% of the DC copies' (scratch run, tt), so the
+residual is still referred to the input with the DC copies' mean. The unstable bits are 0.87, 0.83 and 0.90% at
+tt, ss_cold and ff_hot, and 0, 1 and 0% of the dies have 10 or more, against 0.85, 0.78 and 0.80% and no such die
+before. int1's part does not make this change: the model run again on the ff_hot record gave 0.897% with the
+residual's drift left out and 0.894% with no residual at all, against 0.903% (scratch runs). The rest is the
+model's random stream, which runs differently once the copies' offsets change.
+
+In a run of the model bench at tt beside the same bench without int1, on the same loaded machine, the copies took
+21 to 38 s a condition against 16 to 33 s, 132 against 108 s in all. The whole bench took 7.8 against 8.0 minutes,
+which the transistor cut of the column sets, and 641 against 606 CPU-seconds.
 
 Residual drift of the whole readout
 -----------------------------------
@@ -512,7 +568,10 @@ cause lies outside the Gm and its choppers as the copies hold them: int1, its of
 release's timing against the chop toggle at low supply, or the clock phases. It was not found in this work, and
 the row ``residual-drift-85c-1v08`` in ``signoff/pending`` says so. A column shifted by 100 uV at one limit flips
 about 3% of its bits there, so the model's unstable bits are optimistic until the cause is found or the model
-takes the whole readout's drift.
+takes the whole readout's drift. The copies with int1 drift by 2.2 to 2.3 uV rms at 85 C and 1.08 V on the
+present circuit (see "Residual of the copies with int1"), so int1's offset through the Gm's output capacitance
+does not give the shift either, as far as the copies hold it. The drift run came before the Gm's CMFB sense moved
+behind the output chopper and has not been repeated.
 
 Unstable bits with the chopped Gm
 ---------------------------------
