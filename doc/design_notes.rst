@@ -665,23 +665,28 @@ which the transistor cut of the column sets, and 641 against 606 CPU-seconds.
 Residual drift of the whole readout
 -----------------------------------
 
-A shorter form of ``make mismatch``'s drift run was made on the chopped readout (``signoff sim
-signoff/bridgekey.toml offset --schematic --corner tt``, 12 seeds at 27 C and 1.2 V, of which the first four,
-run at a low priority beside a CI run, passed the bench's 15-minute limit, and seeds 1 to 6 at each temperature and
-supply limit, on e19796e, read by the ``benches/offset_post.py`` of 48b51e1). Two dies
-(5 and 6) have all five conditions. Their residual moved by 5.9, 5.7 and 6.8 uV rms at 0 C and 1.08 V, 0 C and
-1.32 V, and 85 C and 1.32 V. At 85 C and 1.08 V four of the six dies moved to -85, -115, -116 and -107 uV, while
-their other three limits lay within about 30 uV of each other, and two stayed within 10 uV. In one of them X1 at the
-samples ran away at 1.6 mV a period at that limit against 0.6 mV at 85 C and 1.32 V, so the shift is in the loop,
-not in the reading. The model's chopped Gm copies, which feed a 0 V virtual ground, drift by 0.9 to 4.2 uV, so the
-cause lies outside the Gm and its choppers as the copies hold them: int1, its offset carried across by the Gm's output capacitance, the
-release's timing against the chop toggle at low supply, or the clock phases. It was not found in this work, and
-the row ``residual-drift-85c-1v08`` in ``signoff/pending`` says so. A column shifted by 100 uV at one limit flips
-about 3% of its bits there, so the model's unstable bits are optimistic until the cause is found or the model
-takes the whole readout's drift. The copies with int1 drift by 2.2 to 2.3 uV rms at 85 C and 1.08 V on the
-present circuit (see "Residual of the copies with int1"), so int1's offset through the Gm's output capacitance
-does not give the shift either, as far as the copies hold it. The drift run came before the Gm's CMFB sense moved
-behind the output chopper and has not been repeated.
+A first drift run of the chopped readout (offset bench, schematic, 6 dies at each limit, on e19796e) moved four of
+six dies by -85 to -116 uV at 85 C and 1.08 V. The cause was int1's offset carried across the Gm's output
+capacitance at every toggle, made worse by the Gm's common mode running out at that limit (see "Headroom of the Gm
+and int1"). With the CMFB sense gates behind the output chopper and every device saturated, ``make drift`` (30
+dies, ``signoff sim signoff/bridgekey.toml offset --schematic --corner tt --samples 30``, at 27 C and 1.2 V and at
+the four limits, on the circuit of aaa4737, read by the ``benches/offset_post.py`` of c624c4b) gives:
+
+========================== ================= ================================
+Condition                  Residual          Drift from 27 C and 1.2 V, rms
+========================== ================= ================================
+27 C, 1.2 V                8.9 uV sigma,
+                           +2.2 uV mean
+0 C, 1.08 V                                  0.5 uV
+0 C, 1.32 V                                  1.1 uV
+85 C, 1.08 V                                 2.6 uV
+85 C, 1.32 V                                 1.5 uV
+========================== ================= ================================
+
+Every limit lies far inside the plan's 10 uV rms, which is an upper bound on what the model may assume, not its
+figure. The model's chopped copies with int1 give 7.2 uV sigma at tt and 0.6 to 2.3 uV rms of drift (see
+"Residual of the copies with int1"), within a factor of 1.3 of the drift run, so the model's unstable bits now see
+the whole chopped residual.
 
 Unstable bits with the chopped Gm
 ---------------------------------
