@@ -23,31 +23,30 @@ ss_bcs and ff_wcs set the passives (res, cap and hbt) against the transistors. T
 Runs
 ----
 
-``make crossings`` runs five benches at every crossing on the schematic netlists, three runs at a time, each with
+``make crossings`` runs seven benches at every crossing on the schematic netlists, three runs at a time, each with
 its own folder ``build/crossings/CROSSING.BENCH`` and the output of ``signoff sim`` beside it in
-``CROSSING.BENCH.log``. ``tools/crossings_table.py`` then reads the figures from each run's run.log and post.log
-and signoff's row verdicts, and prints the tables below.
+``CROSSING.BENCH.log``. ``tools/crossings_table.py`` then reads the figures from each run's run.log and post.log,
+and from the folder that a row with values of its own adds (CHOP low for the column, 85 C for the headroom), with
+signoff's row verdicts, and prints the tables below.
 
-==============  ==============================================================  ===============
-Bench           Contents                                                        Run time
-==============  ==============================================================  ===============
-column          whole column, wake-up and test cells of +2, +0.5 and -0.5 mV,   8.5 to 11.5 min
-                logic co-simulated
-offset          whole readout with a bridge cell, ``--samples 0`` (one nominal  1.5 to 2.5 min
-                run, no mismatch)
-powerdown       every block with EN low                                         5 to 5.5 min
-frontend_loops  gm_fc and int1 loop margins                                     under 10 s
-int2_loops      int2 loop margins with the comparators as load                  under 5 s
-==============  ==============================================================  ===============
+==============  ==============================================================
+Bench           Contents
+==============  ==============================================================
+column          whole column, wake-up and test cells of +2, +0.5 and -0.5 mV, logic co-simulated, CHOP high
+                and low
+offset          whole readout with a bridge cell, ``--samples 0`` (one nominal run, no mismatch)
+powerdown       every block with EN low
+frontend_loops  gm_fc and int1 loop margins
+int2_loops      int2 loop margins with the comparators as load
+chopper         chop phases, their gap and delay, and the output chopper's residual charge
+headroom        vds - vdsat of the Gm's and int1's current sources, cascodes, pairs and CMFB devices
+==============  ==============================================================
 
-The run took 35 minutes on three cores (95 CPU-minutes) on a shared machine. The figures belong to revision
-b41599f. The run started on its parent 2bc1454, but the only file under ``cells/``, ``levels/`` or ``benches/``
-that differs between the two is ``frontend_loops.sp``, which was already in its b41599f form (bias from 10 uA sinks
-instead of bias_gen) when its runs started. Apart from the new ``benches/crossings.toml``, the work tree had no
-uncommitted changes under these folders.
-
-In every table the second row gives the limit of the specification's row on that figure, from
-``signoff/bridgekey.limits.toml``, and a value in bold misses it. The last column holds signoff's own verdicts.
+The run took 24 minutes on three cores of a shared machine, on revision 831cbe0, and every row was met at every
+crossing. In every table the second row gives the limits of the rows on that figure, from
+``signoff/bridgekey.limits.toml`` and the project's own rows in ``signoff/bridgekey.toml``, and a value in bold
+would miss one. The last column holds signoff's own verdicts; the active power and CHOP-low rows apply at tt alone,
+and are shown because ``--corner`` judges every row at the corner given.
 
 Results
 -------
@@ -55,43 +54,17 @@ Results
 Column
 ~~~~~~
 
-========  =======  ======  ====  ==========  =============  ==============  ==============  ==========  =====
-Crossing  Process  VDD     Temp  wrong_bits  half_mv_wrong  half_mv_cycles  wake_to_bit_us  active_mw   Rows
-========  =======  ======  ====  ==========  =============  ==============  ==============  ==========  =====
-Limit                            max 0       max 0          max 128         max 5           max 2 (tt)
-ss_cold   ss, wcs  1.08 V  0 C   0           0              10              1.851           0.6854      5 met
-ss_hot    ss, wcs  1.08 V  85 C  0           0              11              1.851           0.7153      5 met
-ff_low    ff, bcs  1.08 V  85 C  0           0              12              1.901           0.7976      5 met
-ff_cold   ff, bcs  1.32 V  0 C   0           0              10              1.85            1.061       5 met
-ss_bcs    ss, bcs  1.08 V  0 C   0           0              11              1.851           0.6979      5 met
-ff_wcs    ff, wcs  1.32 V  85 C  0           0              10              1.85            1.061       5 met
-========  =======  ======  ====  ==========  =============  ==============  ==============  ==========  =====
-
-The active power row applies at tt alone. Its verdict is shown because ``--corner`` judges every row at the corner
-given. Each test cell's input and decision:
-
-========  ===  =======  ===  ========  ======
-Crossing  Row  dV (mV)  Bit  Expected  Cycles
-========  ===  =======  ===  ========  ======
-ss_cold   0    +1.9691  1    1         5
-ss_cold   1    +0.4922  1    1         10
-ss_cold   2    -0.4904  0    0         10
-ss_hot    0    +2.0786  1    1         5
-ss_hot    1    +0.5185  1    1         11
-ss_hot    2    -0.5166  0    0         11
-ff_low    0    +1.8535  1    1         6
-ff_low    1    +0.4631  1    1         12
-ff_low    2    -0.4615  0    0         12
-ff_cold   0    +1.9392  1    1         5
-ff_cold   1    +0.4852  1    1         10
-ff_cold   2    -0.4835  0    0         10
-ss_bcs    0    +1.6529  1    1         5
-ss_bcs    1    +0.4134  1    1         11
-ss_bcs    2    -0.4119  0    0         11
-ff_wcs    0    +2.3877  1    1         5
-ff_wcs    1    +0.5959  1    1         10
-ff_wcs    2    -0.5938  0    0         10
-========  ===  =======  ===  ========  ======
+========  =======  ======  ====  =================  =============  ==============  ==============  ==========  =====
+Crossing  Process  VDD     Temp  wrong_bits         half_mv_wrong  half_mv_cycles  wake_to_bit_us  active_mw   Rows
+========  =======  ======  ====  =================  =============  ==============  ==============  ==========  =====
+Limit                            max 0, max 0 (tt)  max 0          max 128         max 5           max 2 (tt)
+ss_cold   ss, wcs  1.08 V  0 C   0                  0              10              1.851           0.6915      6 met
+ss_hot    ss, wcs  1.08 V  85 C  0                  0              11              1.851           0.7218      6 met
+ff_low    ff, bcs  1.08 V  85 C  0                  0              12              1.901           0.807       6 met
+ff_cold   ff, bcs  1.32 V  0 C   0                  0              11              1.85            1.072       6 met
+ss_bcs    ss, bcs  1.08 V  0 C   0                  0              11              1.851           0.7041      6 met
+ff_wcs    ff, wcs  1.32 V  85 C  0                  0              11              1.85            1.072       6 met
+========  =======  ======  ====  =================  =============  ==============  ==============  ==========  =====
 
 Offset
 ~~~~~~
@@ -100,18 +73,13 @@ Offset
 Crossing  Process  VDD     Temp  offset_mv  ufs_mv  b1_mv  bridge_mv  Rows
 ========  =======  ======  ====  =========  ======  =====  =========  ======
 Limit
-ss_cold   ss, wcs  1.08 V  0 C   0          3.937   90.19  0          no row
-ss_hot    ss, wcs  1.08 V  85 C  0          4.967   90.36  0          no row
-ff_low    ff, bcs  1.08 V  85 C  0          5.217   120.3  0          no row
-ff_cold   ff, bcs  1.32 V  0 C   0          4.267   131.4  0          no row
-ss_bcs    ss, bcs  1.08 V  0 C   0          3.94    110.3  0          no row
-ff_wcs    ff, wcs  1.32 V  85 C  0          5.3     105.9  0          no row
+ss_cold   ss, wcs  1.08 V  0 C   0          4.763   90.83  0          no row
+ss_hot    ss, wcs  1.08 V  85 C  0          6.017   91.48  0          no row
+ff_low    ff, bcs  1.08 V  85 C  0          6.194   121.1  0          no row
+ff_cold   ff, bcs  1.32 V  0 C   0          5.051   132.6  0          no row
+ss_bcs    ss, bcs  1.08 V  0 C   0          4.763   110.8  0          no row
+ff_wcs    ff, wcs  1.32 V  85 C  0          6.254   106.8  0          no row
 ========  =======  ======  ====  =========  ======  =====  =========  ======
-
-A nominal run has no mismatch, so the offset and the bridge output are zero and only u_fs and b1 carry
-information. The offset rows are mismatch sigmas over 30 samples and judge no single run. b1 ranges from 90 to
-131 mV against the 100 mV of the loop constants, and u_fs from 3.94 to 5.30 mV. The column bench still converts
-correctly at both ends of that range.
 
 Front end loops
 ~~~~~~~~~~~~~~~
@@ -120,12 +88,12 @@ Front end loops
 Crossing  Process  VDD     Temp  int1_pm_deg  int1_cmfb_pm_deg  gm_cmfb_pm_deg  Rows
 ========  =======  ======  ====  ===========  ================  ==============  =====
 Limit                            min 55       min 45            min 45
-ss_cold   ss, wcs  1.08 V  0 C   89.02        64.24             64.1            3 met
-ss_hot    ss, wcs  1.08 V  85 C  87.03        64.12             66.24           3 met
-ff_low    ff, bcs  1.08 V  85 C  81.11        59.44             61.09           3 met
-ff_cold   ff, bcs  1.32 V  0 C   82.94        59.32             56.38           3 met
-ss_bcs    ss, bcs  1.08 V  0 C   81.88        58.31             60.84           3 met
-ff_wcs    ff, wcs  1.32 V  85 C  88.65        66.13             62.27           3 met
+ss_cold   ss, wcs  1.08 V  0 C   88.01        61.33             69.85           3 met
+ss_hot    ss, wcs  1.08 V  85 C  85.73        61.23             70.38           3 met
+ff_low    ff, bcs  1.08 V  85 C  79.79        53.92             66.15           3 met
+ff_cold   ff, bcs  1.32 V  0 C   81.69        53.37             63              3 met
+ss_bcs    ss, bcs  1.08 V  0 C   80.68        53.69             66.93           3 met
+ff_wcs    ff, wcs  1.32 V  85 C  87.64        62.37             68.03           3 met
 ========  =======  ======  ====  ===========  ================  ==============  =====
 
 Second integrator loops
@@ -135,34 +103,115 @@ Second integrator loops
 Crossing  Process  VDD     Temp  int2_pm_deg  int2_cmfb_pm_deg  Rows
 ========  =======  ======  ====  ===========  ================  =====
 Limit                            min 55       min 45
-ss_cold   ss, wcs  1.08 V  0 C   79.36        79.36             2 met
+ss_cold   ss, wcs  1.08 V  0 C   79.35        79.36             2 met
 ss_hot    ss, wcs  1.08 V  85 C  74.01        83.58             2 met
-ff_low    ff, bcs  1.08 V  85 C  70.09        82.58             2 met
+ff_low    ff, bcs  1.08 V  85 C  70.11        82.66             2 met
 ff_cold   ff, bcs  1.32 V  0 C   71.29        77.34             2 met
-ss_bcs    ss, bcs  1.08 V  0 C   72.13        79.94             2 met
-ff_wcs    ff, wcs  1.32 V  85 C  76.86        81.71             2 met
+ss_bcs    ss, bcs  1.08 V  0 C   72.16        79.93             2 met
+ff_wcs    ff, wcs  1.32 V  85 C  76.86        81.7              2 met
 ========  =======  ======  ====  ===========  ================  =====
 
 Power-down
 ~~~~~~~~~~
 
-========  =======  ======  ====  =========  ========================
-Crossing  Process  VDD     Temp  idd_ua     Rows
-========  =======  ======  ====  =========  ========================
+========  =======  ======  ====  ========  =====
+Crossing  Process  VDD     Temp  idd_ua    Rows
+========  =======  ======  ====  ========  =====
 Limit                            max 1
-ss_cold   ss, wcs  1.08 V  0 C   0.001309   1 met
-ss_hot    ss, wcs  1.08 V  85 C  0.01696    1 met
-ff_low    ff, bcs  1.08 V  85 C  0.2498     1 met
-ff_cold   ff, bcs  1.32 V  0 C   0.02367    1 met
-ss_bcs    ss, bcs  1.08 V  0 C   0.00127    1 met
-ff_wcs    ff, wcs  1.32 V  85 C  **170.4**  powerdown_current missed
-========  =======  ======  ====  =========  ========================
+ss_cold   ss, wcs  1.08 V  0 C   0.001089  2 met
+ss_hot    ss, wcs  1.08 V  85 C  0.01662   2 met
+ff_low    ff, bcs  1.08 V  85 C  0.2651    2 met
+ff_cold   ff, bcs  1.32 V  0 C   0.02672   2 met
+ss_bcs    ss, bcs  1.08 V  0 C   0.001089  2 met
+ff_wcs    ff, wcs  1.32 V  85 C  0.2987    2 met
+========  =======  ======  ====  ========  =====
 
-Failures
---------
+Chop path
+~~~~~~~~~
 
-Power-down current at ff_wcs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+========  =======  ======  ====  ==========  ============  ===========  ===========  =====
+Crossing  Process  VDD     Temp  gap_min_ns  delay_max_ns  straight_ok  residual_fc  Rows
+========  =======  ======  ====  ==========  ============  ===========  ===========  =====
+Limit                            min 0.1     max 2         min 1
+ss_cold   ss, wcs  1.08 V  0 C   0.5097      1.213         1            -1e-08       4 met
+ss_hot    ss, wcs  1.08 V  85 C  0.5142      1.229         1            -1.5e-09     4 met
+ff_low    ff, bcs  1.08 V  85 C  0.3497      0.8327        1            -6.163e-19   4 met
+ff_cold   ff, bcs  1.32 V  0 C   0.2323      0.5628        1            -4.5e-08     4 met
+ss_bcs    ss, bcs  1.08 V  0 C   0.5097      1.213         1            3.5e-08      4 met
+ff_wcs    ff, wcs  1.32 V  85 C  0.2466      0.5948        1            2e-08        4 met
+========  =======  ======  ====  ==========  ============  ===========  ===========  =====
+
+Headroom
+~~~~~~~~
+
+========  =======  ======  ====  ==============  =====
+Crossing  Process  VDD     Temp  headroom_mv     Rows
+========  =======  ======  ====  ==============  =====
+Limit                            min 50, min 50
+ss_cold   ss, wcs  1.08 V  0 C   56.93           2 met
+ss_hot    ss, wcs  1.08 V  85 C  56.93           2 met
+ff_low    ff, bcs  1.08 V  85 C  53.24           2 met
+ff_cold   ff, bcs  1.32 V  0 C   62.58           2 met
+ss_bcs    ss, bcs  1.08 V  0 C   56.6            2 met
+ff_wcs    ff, wcs  1.32 V  85 C  76.14           2 met
+========  =======  ======  ====  ==============  =====
+
+Column test cells
+~~~~~~~~~~~~~~~~~
+
+========  =============================  ===  =======  ===  ========  ======
+Crossing  Run                            Row  dV (mV)  Bit  Expected  Cycles
+========  =============================  ===  =======  ===  ========  ======
+ss_cold   ss_cold                        0    +1.9027  1    1         5
+ss_cold   ss_cold                        1    +0.4729  1    1         10
+ss_cold   ss_cold                        2    -0.4712  0    0         10
+ss_cold   ss_cold_chop_mode_0            0    +1.9797  1    1         5
+ss_cold   ss_cold_chop_mode_0            1    +0.4930  1    1         10
+ss_cold   ss_cold_chop_mode_0            2    -0.4912  0    0         10
+ss_hot    ss_cold_chop_mode_0_temp_85.0  0    +2.0931  1    1         5
+ss_hot    ss_cold_chop_mode_0_temp_85.0  1    +0.5196  1    1         10
+ss_hot    ss_cold_chop_mode_0_temp_85.0  2    -0.5178  0    0         10
+ss_hot    ss_cold_temp_85.0              0    +2.0111  1    1         5
+ss_hot    ss_cold_temp_85.0              1    +0.4981  1    1         11
+ss_hot    ss_cold_temp_85.0              2    -0.4963  0    0         11
+ff_low    ff_hot_chop_mode_0_vdd_1.08    0    +1.8666  1    1         5
+ff_low    ff_hot_chop_mode_0_vdd_1.08    1    +0.4640  1    1         11
+ff_low    ff_hot_chop_mode_0_vdd_1.08    2    -0.4623  0    0         12
+ff_low    ff_hot_vdd_1.08                0    +1.8017  1    1         6
+ff_low    ff_hot_vdd_1.08                1    +0.4481  1    1         12
+ff_low    ff_hot_vdd_1.08                2    -0.4465  0    0         12
+ff_cold   ff_hot_chop_mode_0_temp_0.0    0    +1.9476  1    1         5
+ff_cold   ff_hot_chop_mode_0_temp_0.0    1    +0.4860  1    1         10
+ff_cold   ff_hot_chop_mode_0_temp_0.0    2    -0.4843  0    0         10
+ff_cold   ff_hot_temp_0.0                0    +1.8971  1    1         5
+ff_cold   ff_hot_temp_0.0                1    +0.4727  1    1         11
+ff_cold   ff_hot_temp_0.0                2    -0.4711  0    0         11
+ss_bcs    ss_bcs                         0    +1.6026  1    1         5
+ss_bcs    ss_bcs                         1    +0.3987  1    1         11
+ss_bcs    ss_bcs                         2    -0.3973  0    0         11
+ss_bcs    ss_bcs_chop_mode_0             0    +1.6609  1    1         5
+ss_bcs    ss_bcs_chop_mode_0             1    +0.4140  1    1         11
+ss_bcs    ss_bcs_chop_mode_0             2    -0.4125  0    0         11
+ff_wcs    ff_wcs                         0    +2.3338  1    1         5
+ff_wcs    ff_wcs                         1    +0.5787  1    1         11
+ff_wcs    ff_wcs                         2    -0.5766  0    0         11
+ff_wcs    ff_wcs_chop_mode_0             0    +2.4043  1    1         5
+ff_wcs    ff_wcs_chop_mode_0             1    +0.5972  1    1         10
+ff_wcs    ff_wcs_chop_mode_0             2    -0.5950  0    0         10
+========  =============================  ===  =======  ===  ========  ======
+
+The smallest saturation margin is 53 mV, at ff_low on the Gm's input pair, where the bridge's common mode leaves
+the pair little gate drive. ss_bcs gives the smallest test-cell inputs and ff_low the slowest conversions (12
+periods for a 0.5 mV cell). The column resolves every cell in both modes at every crossing.
+
+Earlier runs
+------------
+
+The runs below belong to revision b41599f, before the Gm was chopped and redrawn, and are kept for the failure they
+found and its repair.
+
+Failure of the power-down state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With EN low the readout and its column drew 170.4 uA at ff_wcs, against a limit of 1 uA. Of this, 135 uA flows in
 the two strongarm comparators and 35 uA in dac_rz. Every other block draws about what it draws at ff_low.
@@ -218,11 +267,11 @@ reset NMOS  tt        0           10              1.851           0.871
 The README gives 0.28 uA at ff_hot and 0.009 uA at tt for the comparator as drawn, and 10 cycles, 1.85 us and
 0.87 mW for the column at tt.
 
-Observations
-------------
+Observations of that run
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Test-cell inputs
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 The test cells are sized at tt, where the bridge voltage is highest among the locked corners. Two crossings give a
 higher one, with worst-case passives: the 0.5 mV cells read 0.519 mV at ss_hot and 0.596 mV at ff_wcs. The
@@ -242,7 +291,7 @@ x 0.839     ff_wcs    +1.999, +0.500, -0.498   0           11              1.900
 ==========  ========  =======================  ==========  ==============  ==============
 
 Other figures
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 - ss_bcs gives the smallest test-cell inputs, 0.413 and -0.412 mV, which the column resolves in 11 periods.
 - ff_low is the slowest crossing, with 12 periods for the 0.5 mV cells and 1.90 us from EN to the first bit.
@@ -250,51 +299,9 @@ Other figures
   ss_bcs, 11 and 13 degrees above their limits.
 - Apart from the failure above, the power-down current is highest at ff_low, 0.25 uA.
 
-Front end on the extraction
----------------------------
-
-gm_fc and int1 were drawn after the runs above. frontend_loops was run again at every crossing on their extracted
-netlists (``signoff sim benches/crossings.toml frontend_loops`` without ``--schematic``):
-
-========  ===========  ================  ==============
-Crossing  int1_pm_deg  int1_cmfb_pm_deg  gm_cmfb_pm_deg
-========  ===========  ================  ==============
-Limit     min 55       min 45            min 45
-ss_cold   88.00        62.63             64.35
-ss_hot    86.15        62.57             66.53
-ff_low    80.24        58.11             61.32
-ff_cold   81.82        57.88             56.67
-ss_bcs    80.87        56.67             61.10
-ff_wcs    87.67        64.70             62.48
-========  ===========  ================  ==============
-
-Chop path
----------
-
-With the Gm chopped, ``make crossings`` runs the ``chopper`` bench too. Its runs at the six crossings
-(``make crossing.CASE.chopper``, schematic, on e19796e) gave:
-
-========  ==========  ============  ===========  ==========
-Crossing  gap_min_ns  delay_max_ns  straight_ok  input_gain
-========  ==========  ============  ===========  ==========
-Limit     min 0.1     max 2         min 1
-ss_cold   @SS1@
-ss_hot    0.514       1.229         1            0.962
-ff_low    0.350       0.833         1            0.971
-ff_cold   0.232       0.563         1            0.975
-ss_bcs    0.510       1.213         1            0.962
-ff_wcs    0.247       0.595         1            0.973
-========  ==========  ============  ===========  ==========
-
-The residual charge per toggle without mismatch stays within 5e-8 fC at every crossing, and the input chopper's
-settling leaves 0.96 to 0.98 of the input. The first ss_cold run, niced beside a CI run, passed ngspice's
-30-minute limit and was run again alone. The column, offset and powerdown benches of the chopped readout were
-not run at the crossings.
-
 Open
 ----
 
-- The column, offset and powerdown runs used the schematic netlists. Only frontend_loops was run again on the
-  extraction.
-- After the comparator change only the powerdown runs in the table of trials were repeated.
+- Every run used the schematic netlists. On the extraction of gm_fc and int1, frontend_loops and headroom run in
+  CI at the three corners and headroom also at ss, 85 C and 1.08 V.
 - Each crossing has one nominal run and no mismatch. column_word and column_wait were not run at the crossings.

@@ -140,3 +140,29 @@ def test_garbled_figure_fails(tmp_path, value):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+def test_row_values_of_their_own_add_a_folder(tmp_path):
+    make_runs(tmp_path)
+    for case, *_ in CASES:
+        folder = tmp_path / f"{case}.column" / "spec" / "column" / "corner_chop_mode_0"
+        folder.mkdir()
+        (folder / "run.log").write_text("wrong_bits = 1\n")
+        (folder / "post.log").write_text("row 1: dv +0.5100 mV bit 0 expected 1 cycles 12 c2 -1\n")
+    text, gaps, misses = report(tmp_path, LIMITS)
+    assert gaps == []
+    assert cell(text, "column", "ss_cold", "wrong_bits") == "**1**"
+    assert any("ss_cold.column: wrong_bits = 1" in miss for miss in misses)
+    cells = text.split("column cells", 1)[1]
+    assert "corner_chop_mode_0" in cells and "+0.5100" in cells and "+0.4900" in cells
+
+
+def test_measured_stretch_row_is_no_miss(tmp_path):
+    make_runs(tmp_path)
+    for case, *_ in CASES:
+        path = tmp_path / f"{case}.chopper.log"
+        path.write_text(path.read_text() + "row chop_residual, measured on the schematic: 1.5e-08 fC at corner\n")
+    text, gaps, misses = report(tmp_path, LIMITS)
+    assert gaps == [] and misses == []
+    assert cell(text, "chopper", "ff_cold", "Rows") == "4"
+

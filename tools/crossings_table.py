@@ -40,15 +40,16 @@ class GarbledError(RecordError):
     pass
 
 
-def run_folder(root, case, bench):
-    """The one corner folder of a run; signoff names it after the corner and any --at values."""
+def run_folders(root, case, bench):
+    """The corner folders of a run; signoff names each after the corner and any --at values, and a row with values
+    of its own (CHOP low, a temperature) adds a folder beside the plain one."""
     spec = root / f"{case}.{bench}" / "spec" / bench
     if not spec.is_dir():
         raise RecordError(f"{spec}: no such run folder")
-    folders = [folder for folder in spec.iterdir() if folder.is_dir()]
-    if len(folders) != 1:
-        raise RecordError(f"{spec}: {len(folders)} corner folders, expected one")
-    return folders[0]
+    folders = sorted(folder for folder in spec.iterdir() if folder.is_dir())
+    if not folders:
+        raise RecordError(f"{spec}: no corner folder")
+    return folders
 
 
 def read_run(folder, wanted):
@@ -133,12 +134,17 @@ def verdicts(path):
             if match]
 
 
+def passed(status):
+    """A row met, or one with no limit (a stretch row that is only measured)."""
+    return status.startswith("met") or status.startswith("measured")
+
+
 def verdict_text(rows):
     """Rows that are not met by name, the met ones by count. Offset runs with --samples 0 judge no row."""
     if not rows:
         return "no row"
-    met = sum(status.startswith("met") for _, status in rows)
-    words = [f"{name} {status.split(' on the ')[0]}" for name, status in rows if not status.startswith("met")]
+    met = sum(passed(status) for _, status in rows)
+    words = [f"{name} {status.split(' on the ')[0]}" for name, status in rows if not passed(status)]
     return ", ".join(words + [f"{met} met"] * bool(met))
 
 
@@ -153,7 +159,12 @@ def report(root, limits_paths):
         for case, process, vdd, temp, passives in CASES:
             row = [case, f"{process}, {passives}", f"{vdd:.2f} V", f"{temp} C"]
             try:
-                values, found = read_run(run_folder(root, case, bench), figures)
+                values, found = {}, []
+                for folder in run_folders(root, case, bench):
+                    more, cells_here = read_run(folder, figures)
+                    for figure, printed in more.items():
+                        values.setdefault(figure, []).extend(printed)
+                    found += [(folder.name, *cell) for cell in cells_here]
                 judged = verdicts(root / f"{case}.{bench}.log")
             except GarbledError:
                 raise
@@ -173,13 +184,14 @@ def report(root, limits_paths):
                     row.append(f"**{number(value)}**")
                 else:
                     row.append(number(value))
-            misses += [f"{case}.{bench}: row {name} {status}" for name, status in judged if not status.startswith("met")]
+            misses += [f"{case}.{bench}: row {name} {status}" for name, status in judged if not passed(status)]
             rows.append(row + [verdict_text(judged)])
-            cells += [[case, str(index), f"{dv:+.4f}", str(bit), str(expected), str(cycles)]
-                      for index, dv, bit, expected, cycles in found]
+            cells += [[case, run, str(index), f"{dv:+.4f}", str(bit), str(expected), str(cycles)]
+                      for run, index, dv, bit, expected, cycles in found]
         parts.append(f"{bench}\n\n{table(header, rows)}")
     if cells:
-        parts.append("column cells\n\n" + table(["Crossing", "Row", "dV (mV)", "Bit", "Expected", "Cycles"], cells))
+        parts.append("column cells\n\n" + table(["Crossing", "Run", "Row", "dV (mV)", "Bit", "Expected", "Cycles"],
+                                                 cells))
     return "\n\n".join(parts) + "\n", gaps, misses
 
 
