@@ -718,16 +718,16 @@ only as its logarithm: 2.25% from 1 Hz, 2.52% from one day and 3.0% from ten yea
 four bridge resistors (215 each). We tried four changes on copies of the project, each through the model bench
 at tt:
 
-==================================================== ============== =================================================
+===================================================== ============== ================================================
 Change                                                Unstable at tt Outcome
-==================================================== ============== =================================================
+===================================================== ============== ================================================
 Gm bias doubled in bias_gen (extracted Gm)            2.91%          no gain, the loads' flicker scales with their
                                                                      current; dropped
 Loads 2.8/2.8 um (schematic)                          2.47%          Gm CMFB margin 44.5 deg, under its 45 deg row
 Loads 2.8/2.8 um and input pair 240 um (schematic)    2.33%          the same CMFB margin; a larger redraw
 Loads 1.4/2.8 um, CMFB diodes 0.7/2.8 um (schematic)  2.63%          2.87% at ss_cold, 2.78% at ff_hot, CMFB margin
                                                                      66 to 73 deg; adopted
-==================================================== ============== =================================================
+===================================================== ============== ================================================
 
 The schematic baseline was 2.94% at tt over the same 20 dies. The adopted loads keep their gate area, so the
 CMFB pole stays, and halve their transconductance, which quarters their share of the input-referred flicker. They
