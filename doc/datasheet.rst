@@ -40,7 +40,7 @@ released at a falling edge, where int2 samples X1 and the comparators fire, so t
 is zero at every sample. The three-level return-to-zero DAC feeds back +1 uA, 0 or -1 uA in the first half of
 each period. int2 is a switched-capacitor integrator on cap_cmim, and two StrongARM comparators compare
 X2 + k X1 with +-Vq to form a three-level quantizer. The decimator keeps c1 = sum of v and c2 = sum of c1, and
-stops when |c2| > 6, when four equal nonzero decisions follow each other, or after 128 periods.
+stops when the magnitude of c2 exceeds 6, when four equal nonzero decisions follow each other, or after 128 periods.
 
 Pins
 ----

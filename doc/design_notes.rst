@@ -757,7 +757,7 @@ written against its periods, and fails if KEY_VALID rises while an enabled colum
 - EN falls at nine points in one chain (early wake-up, wake-up with row 0 on, a select with every row off, a
   select with row 4 on, mid-conversion, a partial stop in row 7, a glitch shorter than a period, DONE and after
   KEY_VALID). Every output clears within 1 ns, and the rebuild that follows is checked to a full key.
-- The stop on four equal votes alone never occurs on the model, even with X1 starting 30 mV off, because |c2|
+- The stop on four equal votes alone never occurs on the model, even with X1 starting 30 mV off, because the magnitude of c2
   passes 6 first. Only the hand-written decision patterns reach it.
 - The bench's command for sign-off is ``make -s -C rtl figures``. ``make -C rtl test`` exits non-zero on any failed
   check, so under the planted logic fault signoff saw no figure at all; ``figures`` prints the counts and fails only
