@@ -1,10 +1,11 @@
 """Model bench: block simulations at one process corner, the model's unstable bits, and the transistor check."""
 import json
 import os
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 import re
 import subprocess
 import sys
+import time
 from dataclasses import asdict, replace
 
 import numpy as np
@@ -25,6 +26,7 @@ CHOP_START = 70e-9   # after the first toggle at 25 ns has settled
 CHOP_END = 180e-9
 DIES = 100
 SEED = 7
+SPREAD_PAUSE = 1.0   # seconds
 
 
 class BenchError(RuntimeError):
@@ -74,18 +76,24 @@ def inline(path):
 
 
 class Runner:
-    def __init__(self, env):
-        self.folder = env["SIGNOFF_DIR"]
+    def __init__(self, env, folder=None):
+        self.folder = folder or env["SIGNOFF_DIR"]
         self.netlist = env["SIGNOFF_NETLIST"]
         with open(env["SIGNOFF_HEADER"]) as handle:
             self.header = handle.read()
+        self.env = env
         kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
         models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
         if not all(os.path.isfile(os.path.join(kit, model)) for model in models):
             raise BenchError(f"the kit's compiled device models are not in {kit}")
+        os.makedirs(self.folder, exist_ok=True)
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\n")
             handle.writelines(f"osdi {os.path.join(kit, model)}\n" for model in models)
+
+    def within(self, name):
+        """A runner in a folder of its own, so that decks which write the same file names can run side by side."""
+        return Runner(self.env, os.path.join(self.folder, name))
 
     def start(self, name, deck, temp, vdd, mismatch=False):
         """One ngspice run in the background, on one thread."""
@@ -133,70 +141,100 @@ def noise_at(runner, temp, vdd):
     return noise, float(match.group(1)), raw, sources
 
 
-def offsets(runner, conditions):
-    """Nulls and the mean transconductance of a few Gm copies, and dV over the bridge voltage of the bridge copies,
-    at each condition. Each condition is one run that starts from one copy's operating point there, because a start from
-    another condition's point fell back to gmin stepping, at about 0.35 s an iteration on the extraction."""
-    nulls, gms, spreads = [], [], []
-    for index, (temp, vdd) in enumerate(conditions):
-        with open(runner.path("copies.spice"), "w") as handle:
-            handle.write("xg1 vdd vss inp inn vcm en enb gm_copy\n.control\nop\nprint all > single.txt\n.endc\n")
-        runner.run(f"offset_single_{index}", "offset.sp", temp, vdd, mismatch=True)
-        start = {}
-        with open(runner.path("single.txt")) as handle:
-            for line in handle:
-                match = re.match(r"\s*xg1\.(\S+)\s*=\s*(\S+)", line)
-                if match:
-                    start[match.group(1)] = float(match.group(2))
-        if not start:
-            raise BenchError(f"offset_single_{index}: no operating point of the single copy")
+def offsets(runner, index, temp, vdd):
+    """Null and mean transconductance of a few Gm copies, and dV over the bridge voltage of the bridge copies, at one
+    condition. The run starts from one copy's operating point there, because a start from another condition's point
+    fell back to gmin stepping, at about 0.35 s an iteration on the extraction."""
+    with open(runner.path("copies.spice"), "w") as handle:
+        handle.write("xg1 vdd vss inp inn vcm en enb gm_copy\n.control\nop\nprint all > single.txt\n.endc\n")
+    runner.run(f"offset_single_{index}", "offset.sp", temp, vdd, mismatch=True)
+    start = {}
+    with open(runner.path("single.txt")) as handle:
+        for line in handle:
+            match = re.match(r"\s*xg1\.(\S+)\s*=\s*(\S+)", line)
+            if match:
+                start[match.group(1)] = float(match.group(2))
+    if not start:
+        raise BenchError(f"offset_single_{index}: no operating point of the single copy")
 
-        lines = [f"xg{k} vdd vss inp inn vcm en enb gm_copy" for k in range(1, GM_COPIES + 1)]
-        lines += [".nodeset " + " ".join(f"v(xg{k}.{node})={value:.6g}" for node, value in start.items())
-                  for k in range(1, GM_COPIES + 1)]
-        lines += [f"xb{k} vdd vss spl{k} snl{k} top{k} bridge_copy" for k in range(1, BRIDGE_COPIES + 1)]
-        lines += [".control", "set wr_singlescale", "dc vdiff 0 1m 1m",
-                  "wrdata gm.txt " + " ".join(f"i(v.xg{k}.vnull)" for k in range(1, GM_COPIES + 1)),
-                  "wrdata bridge.txt " + " ".join(f"v(spl{k},snl{k}) v(top{k},xb{k}.xcell.foot)"
-                                                  for k in range(1, BRIDGE_COPIES + 1)),
-                  ".endc", ""]
-        with open(runner.path("copies.spice"), "w") as handle:
-            handle.write("\n".join(lines))
-        runner.run(f"offset_copies_{index}", "offset.sp", temp, vdd, mismatch=True)
-        null, gm = blocks.offset_nulls(np.loadtxt(runner.path("gm.txt")))
-        nulls.append(null)
-        gms.append(np.abs(gm).mean())
-        table = np.atleast_2d(np.loadtxt(runner.path("bridge.txt")))
-        if table.shape != (2, 2 * BRIDGE_COPIES + 1):
-            raise BenchError(f"bridge.txt holds {table.shape} values, {2 * BRIDGE_COPIES + 1} a row expected")
-        spreads.append(table[0, 1::2] / table[0, 2::2])
-    return np.array(nulls), np.array(gms), np.array(spreads)
+    lines = [f"xg{k} vdd vss inp inn vcm en enb gm_copy" for k in range(1, GM_COPIES + 1)]
+    lines += [".nodeset " + " ".join(f"v(xg{k}.{node})={value:.6g}" for node, value in start.items())
+              for k in range(1, GM_COPIES + 1)]
+    lines += [f"xb{k} vdd vss spl{k} snl{k} top{k} bridge_copy" for k in range(1, BRIDGE_COPIES + 1)]
+    lines += [".control", "set wr_singlescale", "dc vdiff 0 1m 1m",
+              "wrdata gm.txt " + " ".join(f"i(v.xg{k}.vnull)" for k in range(1, GM_COPIES + 1)),
+              "wrdata bridge.txt " + " ".join(f"v(spl{k},snl{k}) v(top{k},xb{k}.xcell.foot)"
+                                              for k in range(1, BRIDGE_COPIES + 1)),
+              ".endc", ""]
+    with open(runner.path("copies.spice"), "w") as handle:
+        handle.write("\n".join(lines))
+    runner.run(f"offset_copies_{index}", "offset.sp", temp, vdd, mismatch=True)
+    null, gm = blocks.offset_nulls(np.loadtxt(runner.path("gm.txt")))
+    table = np.atleast_2d(np.loadtxt(runner.path("bridge.txt")))
+    if table.shape != (2, 2 * BRIDGE_COPIES + 1):
+        raise BenchError(f"bridge.txt holds {table.shape} values, {2 * BRIDGE_COPIES + 1} a row expected")
+    return null, np.abs(gm).mean(), table[0, 1::2] / table[0, 2::2]
 
 
-def chopped(runner, conditions, gms):
-    """Residual offset and own offset of the chopped Gm copies at each condition, from a transient over one whole
+def chopped(runner, index, temp, vdd, gm):
+    """Residual offset and own offset of the chopped Gm copies at one condition, from a transient over one whole
     chop period after one period of settling: the mean output current is the residual, and half the difference
     between the straight and crossed halves is the Gm's own offset, each over the condition's mean
     transconductance."""
-    residuals, owns = [], []
     charges = " ".join(f"v(xc{k}.charge)" for k in range(1, CHOPPED_COPIES + 1))
-    for index, ((temp, vdd), gm) in enumerate(zip(conditions, gms)):
-        lines = [f"xc{k} vdd vss incm vcm en enb ch1 ch2 chopped_copy" for k in range(1, CHOPPED_COPIES + 1)]
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(ch1) {charges}",
-                  f"tran 1n {CHOP_END * 1e9:g}n", f"wrdata chopped.txt v(ch1) {charges}", ".endc", ""]
-        with open(runner.path("copies.spice"), "w") as handle:
-            handle.write("\n".join(lines))
-        runner.run(f"chopped_{index}", "chopped.sp", temp, vdd, mismatch=True)
-        wave = load_wrdata(runner.path("chopped.txt"))
-        found = [wave[name] for name in wave if name.endswith(".charge)")]
-        if len(found) != CHOPPED_COPIES:
-            raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected")
-        # 1 pF turns a volt into a picocoulomb
-        residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], np.array(found) * 1e-12, vdd / 2,
-                                               CHOP_START)
-        residuals.append(residual / gm)
-        owns.append(own / gm)
-    return np.array(residuals), np.array(owns)
+    lines = [f"xc{k} vdd vss incm vcm en enb ch1 ch2 chopped_copy" for k in range(1, CHOPPED_COPIES + 1)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(ch1) {charges}",
+              f"tran 1n {CHOP_END * 1e9:g}n", f"wrdata chopped.txt v(ch1) {charges}", ".endc", ""]
+    with open(runner.path("copies.spice"), "w") as handle:
+        handle.write("\n".join(lines))
+    runner.run(f"chopped_{index}", "chopped.sp", temp, vdd, mismatch=True)
+    wave = load_wrdata(runner.path("chopped.txt"))
+    found = [wave[name] for name in wave if name.endswith(".charge)")]
+    if len(found) != CHOPPED_COPIES:
+        raise BenchError(f"chopped_{index}: {len(found)} copies' charges, {CHOPPED_COPIES} expected")
+    # 1 pF turns a volt into a picocoulomb
+    residual, own = blocks.chopped_offsets(wave["time"], wave["v(ch1)"], np.array(found) * 1e-12, vdd / 2,
+                                           CHOP_START)
+    return residual / gm, own / gm
+
+
+def blocks_at(runner, index, temp, vdd):
+    """Every block simulation of one condition, in that condition's own folder."""
+    runner = runner.within(f"condition_{index}")
+    noise, bridge_voltage, raw, sources = noise_at(runner, temp, vdd)
+    _, gm, spread = offsets(runner, index, temp, vdd)
+    residual, own = chopped(runner, index, temp, vdd, gm)
+    return {"noise": noise, "voltage": bridge_voltage, "raw": raw, "sources": sources, "gm": gm, "spread": spread,
+            "residual": residual, "own": own}
+
+
+def idle_cores(loadavg="/proc/loadavg"):
+    """Cores that no runnable task holds at this moment, this process left out."""
+    with open(loadavg) as handle:
+        fields = handle.read().split()
+    try:
+        running = int(fields[3].split("/")[0])
+    except (IndexError, ValueError):
+        raise BenchError(f"{loadavg} gives no count of runnable tasks") from None
+    return len(os.sched_getaffinity(0)) - (running - 1)
+
+
+def side_by_side(work, items):
+    """work(item) for every item, in threads. One runs at once, and each further one starts only while a core is
+    idle, so that the bench spreads out on an idle machine and queues behind the other runs on a busy one."""
+    results, running, waiting = {}, {}, list(items)
+    with ThreadPoolExecutor(len(waiting)) as pool:
+        while waiting or running:
+            if waiting and (not running or idle_cores() > 0):
+                item = waiting.pop(0)
+                running[pool.submit(work, item)] = item
+                # a started ngspice shows in the run queue only once it has been scheduled
+                time.sleep(SPREAD_PAUSE)
+                continue
+            done, _ = wait(running, timeout=SPREAD_PAUSE, return_when=FIRST_COMPLETED)
+            for future in done:
+                results[running.pop(future)] = future.result()
+    return [results[item] for item in items]
 
 
 def loop_at(runner, started, vdd):
@@ -214,6 +252,30 @@ def transistors(runner, started, vdd):
     return found[0], found[1]
 
 
+def model_conditions(loop, here, noises, voltages, gms, spreads, residuals, owns):
+    """The model's condition at enrolment and at each limit, for CHOP high and low, with the bridge scales and each
+    cell's own drift.
+
+    A cell's dV over the bridge voltage changes mostly by a scale that every cell shares, which moves no sign and
+    joins the bridge voltage's scale, and by a small part of its own. The loop constants are taken at the corner's
+    own supply and temperature. Elsewhere u_fs follows the Gm's transconductance, which the copies give at every
+    condition; b1 is a DAC current over C1 and stays. With CHOP high the columns take the residual of the chopped
+    copies and the Gm's own offset moves with the chop; with CHOP low they take the same copies' own offsets, the
+    noise keeps the Gm's flicker, and the loop is the same unchopped, with the chopped loop's u_fs."""
+    splits = [blocks.bridge_drift(spreads[0], spread) for spread in spreads]
+    scales = np.array(voltages) / voltages[0] * (1 + np.array([scale for scale, _ in splits]))
+    drifts = np.array([own for _, own in splits]) * np.array(voltages)
+    modes = {}
+    for mode in ("chopped", "straight"):
+        modes[mode] = [
+            Condition(loop=replace(loop, ufs=loop.ufs * gms[here] / gm,
+                                   toggles=loop.toggles if mode == "chopped" else ()),
+                      noise=noise[mode], bridge_scale=scale, bridge_drift=drift,
+                      offsets=residual if mode == "chopped" else own, gm_offsets=own if mode == "chopped" else None)
+            for gm, noise, scale, drift, residual, own in zip(gms, noises, scales, drifts, residuals, owns)]
+    return modes, scales, drifts
+
+
 # MODEL
 def main():
     env = environment()
@@ -223,48 +285,40 @@ def main():
         raise BenchError(f"the corner's {corner[0]:g} C and {corner[1]:g} V are neither enrolment nor a limit")
     runner = Runner(env)
 
-    # The transistor run is the longest, so it and the loop deck run beside the other block simulations, each on
-    # one thread.
+    # The transistor run and the loop deck start first, each on one thread, and the five conditions' block
+    # simulations follow beside them as cores come free. The model's unstable bits need no transistor run, so they
+    # run while it finishes.
+    here = conditions.index(corner)
     column = runner.start("column", "column.sp", *corner)
     opened = runner.start("loop", "loop.sp", *corner)
     try:
-        noises, voltages = [], []
-        for temp, vdd in conditions:
-            noise, bridge_voltage, raw, sources = noise_at(runner, temp, vdd)
-            noises.append(noise)
-            voltages.append(bridge_voltage)
-            if (temp, vdd) == corner:
-                corner_sources = sources
-        _, gms, spreads = offsets(runner, conditions)
-        residuals, owns = chopped(runner, conditions, gms)
+        found = side_by_side(lambda index: blocks_at(runner, index, *conditions[index]), range(len(conditions)))
         loop, systematic, _, _ = loop_at(runner, opened, corner[1])
-        strong, weak = transistors(runner, column, corner[1])
+        noises = [result["noise"] for result in found]
+        voltages = [result["voltage"] for result in found]
+        gms = np.array([result["gm"] for result in found])
+        spreads = np.array([result["spread"] for result in found])
+        residuals = np.array([result["residual"] for result in found])
+        owns = np.array([result["own"] for result in found])
+        modes, scales, drifts = model_conditions(loop, here, noises, voltages, gms, spreads, residuals, owns)
+        bridge_sigma = spreads[0].std(ddof=1) * voltages[0]
+
+        # UNSTABLE BITS
+        # The two modes and the comparison of their bits are independent runs of the model, so they take a process
+        # each.
+        with ProcessPoolExecutor(len(modes) + 1) as pool:
+            futures = {mode: pool.submit(unstable_bits, conditions_of_mode[0], conditions_of_mode[1:], bridge_sigma,
+                                         DIES, SEED) for mode, conditions_of_mode in modes.items()}
+            compared = pool.submit(mode_flips, modes["chopped"][0], bridge_sigma)
+            strong, weak = transistors(runner, column, corner[1])
+            results = {mode: future.result() for mode, future in futures.items()}
+            flips = compared.result()
     finally:
         for _, process in (column, opened):
             if process.poll() is None:
                 process.kill()
-    # A cell's dV over the bridge voltage changes mostly by a scale that every cell shares, which moves no sign and
-    # joins the bridge voltage's scale, and by a small part of its own.
-    splits = [blocks.bridge_drift(spreads[0], spread) for spread in spreads]
-    scales = np.array(voltages) / voltages[0] * (1 + np.array([scale for scale, _ in splits]))
-    drifts = np.array([own for _, own in splits]) * np.array(voltages)
-
-    # CONDITIONS
-    # The loop constants are taken at the corner's own supply and temperature. Elsewhere u_fs follows the Gm's
-    # transconductance, which the copies give at every condition; b1 is a DAC current over C1 and stays. With CHOP
-    # high the columns take the residual of the chopped copies and the Gm's own offset moves with the chop; with
-    # CHOP low they take the same copies' own offsets, the noise keeps the Gm's flicker, and the loop is the same
-    # unchopped, with the chopped loop's u_fs.
-    here = conditions.index(corner)
-    modes = {}
-    for mode in ("chopped", "straight"):
-        modes[mode] = [
-            Condition(loop=replace(loop, ufs=loop.ufs * gms[here] / gm,
-                                   toggles=loop.toggles if mode == "chopped" else ()),
-                      noise=noise[mode], bridge_scale=scale, bridge_drift=drift,
-                      offsets=residual if mode == "chopped" else own, gm_offsets=own if mode == "chopped" else None)
-            for gm, noise, scale, drift, residual, own in zip(gms, noises, scales, drifts, residuals, owns)]
-    bridge_sigma = spreads[0].std(ddof=1) * voltages[0]
+    raw = found[-1]["raw"]
+    corner_sources = found[here]["sources"]
 
     # AGREEMENT
     models = modes["chopped"]
@@ -273,16 +327,8 @@ def main():
     agreement = abs(int(model_cycles[0]) - strong.cycles)
     agreement_small = abs(int(model_cycles[1]) - weak.cycles)
     gap = max(blocks.vote_gap(model_votes[0], strong.votes), blocks.vote_gap(model_votes[1], weak.votes))
-
-    # UNSTABLE BITS
-    # The two modes are independent runs of the model, so they take a process each.
-    with ProcessPoolExecutor(len(modes)) as pool:
-        futures = {mode: pool.submit(unstable_bits, conditions_of_mode[0], conditions_of_mode[1:], bridge_sigma, DIES,
-                                     SEED) for mode, conditions_of_mode in modes.items()}
-        results = {mode: future.result() for mode, future in futures.items()}
     shares, cycles = results["chopped"]
     mean_cycles = cycles[here]
-    flips = mode_flips(models[0], bridge_sigma)
 
     print("model: noise is an estimate from .noise of the converting front end, not a transient noise run; with "
           "CHOP high the Gm's flicker is left out and the rest of the spectrum kept")

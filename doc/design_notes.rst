@@ -156,6 +156,96 @@ runs side by side, and column_word ran past its 30 minutes on a loaded machine. 
 took 6.4 minutes with the same votes and dV to 0.1 uV, so the column decks run at that tolerance, and column_word
 may take 40 minutes.
 
+To see where the time steps go, we cut the column deck at 2.2 us (wake-up and the 2 mV cell, tt, extracted front
+end) and read ngspice's rusage and the accepted time points of the trace, folded on the clock period, over the
+8 periods of the 2 mV cell's conversion. Newton iterations are compared rather than seconds, because two runs
+with the same iterations took 83 and 129 CPU-seconds on the shared machine.
+
+- The logic's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for
+  xspice 'A' devices"), so every column deck has run at trtol = 1 although none sets it.
+- A period costs 169 accepted and 39 rejected time points and 733 iterations. The 3.5 ns after the CLK rise take
+  316 of these iterations and the 5.5 ns after the fall 296, so the two edges cost 83% of the time. The 41 ns in
+  between hold 48 points, one a nanosecond, at the 1 ns step limit.
+- After the rise the points follow clock_gen's chain: clock_n (0.2 ns), ch2 falling and lclk rising (0.5 ns), ck
+  falling with the comparators' precharge (0.6 to 0.75 ns), p2 falling, ch1 rising (0.9 ns) and p1 rising (1.5 ns),
+  which starts a DAC pulse. After the fall they follow clock_n, p1 falling and ck rising (0.7 ns), the regeneration
+  of both StrongARMs (0.8 to 1 ns) and p2 rising (1.4 ns). No single event dominates. The chop toggle adds about
+  4 points a period (column bench with CHOP high against CHOP low).
+- PSP evaluations take 89% of the time, at 3.6 iterations a time point.
+- The largest numerical error sits at the start of a DAC pulse, where the steering switches kick SUMP and int1
+  rings by 8 mV for 2 ns. reltol = 1e-3 against 2e-3 moved X1 by 260 uV there, once, and X2 by 350 uV three periods
+  later, with the same votes.
+
+Each change below was run on the same cut. X1 and X2 are the largest changes against the CI options at the
+samples before each CLK rise, and dV is the change of the 2 mV cell's dV.
+
+================================================= ========== ========= ========= ========
+Options, against trtol = 1 and a 1 ns step        Iterations X1 (uV)   X2 (uV)   dV (uV)
+================================================= ========== ========= ========= ========
+None (CI options)                                 28667
+2 ns step                                         -7.1%      6.8       5.1       -0.01
+5 ns step                                         -11.4%     6.2       8.5       -0.08
+10 ns step                                        -11.7%     12.4      27.7      -0.13
+xtrtol = 2                                        -14.1%     51        78        +0.03
+xtrtol = 3                                        -19.9%     46        34        +0.04
+xtrtol = 3, 5 ns step                             -32.9%     41        87        -0.06
+xtrtol = 4, 5 ns step                             -40.1%     254       284       -0.27
+xtrtol = 7                                        -33.1%     263       1114      -0.64
+xtrtol = 3, 5 ns step, gear                       -16.2%     170       504       +6.22
+xtrtol = 3, 5 ns step, reltol = 3e-3              -38.1%     575       873       +0.15
+reltol = 1e-3                                     +19.2%     260       352       +0.10
+xmu = 0.49                                        -0.5%      4.9       9.1       -0.13
+xmu = 0.49, 5 ns step                             -11.8%     13.2      22.5      -0.20
+xmu = 0.49, 5 ns step, xtrtol = 3                 stopped
+================================================= ========== ========= ========= ========
+
+abstol = 1e-10, vntol = 1e-5 and itl4 = 20 left the iterations unchanged, so no time point is held by those
+tolerances or by Newton's iteration limit.
+
+xtrtol = 3 with the 5 ns step stopped the column bench with CHOP low at tt with 'timestep too small' at 1.376 us,
+in the wake-up, 1 ns after a CLK fall, where both StrongARMs regenerate at once. The last steps before it were 60
+to 70 ps. itl4 = 40 stopped at the same point, xtrtol = 4 passed the same deck, and with CHOP high and the damped
+rule below, xtrtol = 3 stopped at the same time again. Whether a run fails depends on its step sequence, and
+trtol = 1 holds the steps short through the regeneration, so the column decks keep it.
+
+A 5 ns step limit alone passed the column bench at tt and column_word (same votes and bits, dV within 0.30 uV), but
+the model bench's transistor run with the planted readout fault stopped with 'timestep too small' at 1.15 us, at a
+CLK rise in the wake-up. Over the three 5 ns steps before it, clock_gen's p2_late and the gate that it drives
+alternated by 7 mV from point to point, which is the trapezoidal rule ringing on a stiff node. With xmu = 0.49,
+which damps that ringing by 4% a step, the same run passed. The column decks now run xmu = 0.49 with a 5 ns step
+limit (``tran 1n 24u 0 5n``). On the whole column bench at tt this took 41951 iterations against 47571 and 218
+against 239 CPU-seconds (both decks side by side), with the same votes, bits and cycles of all three cells at CHOP
+high and low, and dV moved by at most 0.20 uV. The faulted model run kept its votes (the 2 mV cell in 8 periods,
+the 0.05 mV cell read wrong after 21), and the column bench at ss_cold and ff_hot passed in both CHOP modes.
+column_word was run once with the 5 ns limit alone, before the damping was added, and not again. With 12% fewer
+iterations its 22.3 minutes in the last clean CI run should come to about 20, so its time limit is 30 minutes again.
+
+The powerdown bench steps at 0.2 ns through 3 us. A 1 ns step cut its run at tt from 232 to 71 CPU-seconds, but
+clock_gen's current rose from 4.27 to 6.46 nA and the total from 9.38 to 11.57 nA, because the running CLK's
+charge pulses into clock_gen's input gates need the short step. The bench keeps it.
+
+The model bench ran its 20 block simulations one after another beside its transistor run and its loop deck, and
+the model's unstable bits only after the transistor run. At tt on aecbcb9 (scratch run, machine shared with about
+ten other runs) the five conditions took 4.3 minutes, the loop deck 1.8, the transistor run 6.3 and the model 1.0
+after it, 7.3 minutes in all. In the fault stage the bench reruns alone on an otherwise idle machine, and the
+chain of block simulations was then about as long as the faulted transistor run. Each condition now runs in a folder of
+its own, and a further condition starts only while /proc/loadavg shows a core that no runnable task holds, so the
+conditions spread out in the fault stage and run one at a time among the sign-off's other runs. The model's two
+CHOP modes and their comparison start as soon as the block simulations and the loop deck are done, in three
+processes, while the transistor run finishes. On this revision at tt (scratch run held to three cores, so the
+conditions ran one at a time) the bench took 3.4 minutes, with every one of its 49 figures and the whole of its
+record unchanged, and the transistor run's votes the same. One condition's chain takes 30 to 50 s, so in the fault
+stage the rerun lasts about as long as the faulted transistor run.
+
+The sign-off starts the runs of the project's own rows after those of the locked rows, in the order of
+``signoff/bridgekey.toml``. In the last clean CI run before this change (32 minutes on 8 cores) the CHOP-low
+column, the one long run among them, waited for a core until 1159 s and ended the spec stage at 1521 s, 3 minutes
+after column_word. Its row now comes first among the project's rows, and the bridge cell's 30 short samples last.
+A list schedule of the runs in their order on 8 cores, with run times from that CI run and the README scaled so
+that the old order takes that run's 25.4 minutes, gives 22.3 to 22.8 minutes for the new order with column_word
+at its old time. With this revision's column decks and model bench it gives 20.6 to 21.3 minutes, and the flow,
+which starts after the model benches, ends last.
+
 Bias, column source and test cells
 ----------------------------------
 
@@ -321,6 +411,13 @@ Offset bench
   from -1.04 to +1.75 mV and sigmas from 2.08 to 3.35 mV, so a 30-sample sigma is uncertain by about a fifth. The
   cell alone fed from an ideal 250 uA gave -0.14 mV and 2.96 mV over 300 seeds. The ratio of the offset row is
   therefore taken with its confidence interval from the larger record below.
+- On seed 1 at tt the bench takes 5876 accepted and 1900 rejected time points (244 points a period, gear at
+  trtol = 1) and 26696 Newton iterations. A 5 ns step limit saved 5% of them and moved offset by +0.5 uV and u_fs
+  by +1.9 uV. The trapezoidal rule saved 24% and moved offset by -0.1, +0.4 and +0.4 uV and u_fs by -2.1, -6.3 and
+  -2.5 uV (seeds 1 to 3), and trtol = 2 saved 16% and moved u_fs by -0.4 uV. reltol = 5e-4, which costs more,
+  moved offset by -0.2 uV and u_fs by +0.5 uV, so the bench resolves its figures to about half a microvolt, and
+  every change of its step sequence moved them by that much or more. The bridge output did not move in any of these
+  runs. No option kept offset and u_fs to 0.1 uV, so the bench keeps gear at trtol = 1.
 
 Mismatch record
 ---------------

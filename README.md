@@ -128,23 +128,29 @@ Each bench's time in the CI run on e19796e, on 8 cores shared by up to 8 runs at
 mismatch run and the chopper's crossings outside CI. The whole of `.ci/run` took 44.7 minutes, against the
 30-minute aim: column_word alone takes 30 minutes, and the planted faults, which run after every row, 8.4.
 
-| Bench | Time a run |
-|---|---|
-| `column_word` | 29.7 min |
-| `column` | 7.5 min, and 8.2 min with CHOP low |
-| `model` | 14.2 to 14.4 min |
-| `flow` | 12 min |
-| `offset` | 2.8 to 4.3 min a sample, 30 samples |
-| `powerdown` | 6.3 to 6.5 min |
-| `chopper` | 5.6 to 5.7 min |
-| `logic` | 1 min |
-| `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s |
+The last column gives single runs at tt made with `signoff sim` on this revision, and on aecbcb9 where the bench
+did not change, on a machine shared with about ten other ngspice runs, whose load moves a run's time by up to half
+(the design notes compare Newton iterations instead).
+
+| Bench | CI run on e19796e | Single run at tt |
+|---|---|---|
+| `column_word` | 29.7 min | 14.0 min, with the 5 ns step before the damping was added |
+| `column` | 7.5 min, and 8.2 min with CHOP low | 4.4 min, both CHOP modes side by side (3.6 and 3.3 min a run at ss_cold and ff_hot) |
+| `model` | 14.2 to 14.4 min | 3.4 min, held to three cores |
+| `flow` | 12 min | |
+| `offset` | 2.8 to 4.3 min a sample, 30 samples | 1.6 min a sample (aecbcb9) |
+| `powerdown` | 6.3 to 6.5 min | 4.0 min (aecbcb9) |
+| `chopper` | 5.6 to 5.7 min | |
+| `logic` | 1 min | |
+| `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s | |
 
 The sign-off runs its benches in the order of the rows, so the model and flow benches start only once the offset
-samples have been handed out. The planted faults run after every row, and the model fault reruns the model bench,
-which is why that fault is judged at typical alone. The model bench runs its transistor cut and its loop deck
-beside its other block simulations, three ngspice runs of one thread each, and its two CHOP modes in two
-processes.
+samples have been handed out, and the runs of the project's own rows come after those of the locked rows, the
+CHOP-low column first. The planted faults run after every row, and the model fault reruns the model bench,
+which is why that fault is judged at typical alone. The model bench starts its transistor cut and its loop deck
+first, one ngspice thread each, then its five conditions' block simulations, side by side while cores are idle and
+one at a time while they are not. The model's two CHOP modes and their comparison run in three processes while the
+transistor cut finishes, so in the fault stage the rerun lasts about as long as the faulted transistor cut.
 
 ## Using it
 
