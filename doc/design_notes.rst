@@ -216,7 +216,9 @@ which damps that ringing by 4% a step, the same run passed. The column decks now
 limit (``tran 1n 24u 0 5n``). On the whole column bench at tt this took 41951 iterations against 47571 and 218
 against 239 CPU-seconds (both decks side by side), with the same votes, bits and cycles of all three cells at CHOP
 high and low, and dV moved by at most 0.20 uV. The faulted model run kept its votes (the 2 mV cell in 8 periods,
-the 0.05 mV cell read wrong after 21), and the column bench at ss_cold and ff_hot passed in both CHOP modes.
+the 0.05 mV cell read wrong after 21), and the column bench at ss_cold and ff_hot passed in both CHOP modes. The
+model bench at ss_cold and ff_hot gave 0.87 and 0.88% unstable bits and 0 and 2 cycles of the 0.05 mV cell's
+agreement, as in the README.
 column_word was run once with the 5 ns limit alone, before the damping was added, and not again. With 12% fewer
 iterations its 22.3 minutes in the last clean CI run should come to about 20, so its time limit is 30 minutes again.
 
