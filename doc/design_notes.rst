@@ -363,6 +363,10 @@ length mismatch (2 nm against 0.7 um) as well as the threshold share. At ss_cold
 sinks 0.06 V above saturation (scratch operating-point deck). The offset bench's loop figure, which also holds the
 DAC's switch injection and int1, is in the mismatch record below.
 
+These shares describe the unchopped Gm. With CHOP high the input pair's, sinks' and loads' offsets are chopped, and
+the headroom repair (see "Headroom of the Gm and int1") has since made the loads 4/1 um and the input pair
+80/1 um, which raises the unchopped offset; it matters only with CHOP low.
+
 Layout of the front end
 -----------------------
 

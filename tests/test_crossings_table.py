@@ -76,13 +76,6 @@ def test_known_answer(tmp_path):
     assert cell(text, "headroom", "ss_hot", "headroom_mv") == "61.51"
 
 
-def test_project_row_limit(tmp_path):
-    logs = dict(GOOD, headroom=("headroom_mv = 42\n", ""))
-    text, _, misses = report(make_runs(tmp_path, logs), LIMITS)
-    assert cell(text, "headroom", "ff_low", "headroom_mv") == "**42**"
-    assert any("headroom_mv = 42, limit min 50" in miss for miss in misses)
-
-
 def test_verdict_lines(tmp_path):
     text, gaps, misses = report(make_runs(tmp_path, status="missed on the schematic"), LIMITS)
     assert gaps == []
@@ -90,12 +83,15 @@ def test_verdict_lines(tmp_path):
     assert "int2_pm missed, int2_cmfb_pm missed" in text
 
 
-def test_missed_limit_is_listed(tmp_path):
-    logs = dict(GOOD, powerdown=("", "idd_ua = 1.5\n"))
-    text, gaps, misses = report(make_runs(tmp_path, logs), LIMITS)
+@pytest.mark.parametrize("bench, logs, figure, value, limit", [
+    ("powerdown", ("", "idd_ua = 1.5\n"), "idd_ua", "1.5", "max 1"),
+    ("headroom", ("headroom_mv = 42\n", ""), "headroom_mv", "42", "min 50"),
+])
+def test_missed_limit_is_listed(tmp_path, bench, logs, figure, value, limit):
+    text, gaps, misses = report(make_runs(tmp_path, dict(GOOD, **{bench: logs})), LIMITS)
     assert gaps == []
-    assert len(misses) == len(CASES) and "idd_ua = 1.5" in misses[0]
-    assert cell(text, "powerdown", "ss_cold", "idd_ua") == "**1.5**"
+    assert len(misses) == len(CASES) and f"{figure} = {value}, limit {limit}" in misses[0]
+    assert cell(text, bench, "ss_cold", figure) == f"**{value}**"
 
 
 def test_worst_of_repeated_figure(tmp_path):
