@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xcol.xro.x1p) v(xcol.xro.x1n) v(xcol.xro.x2p) v(xcol.xro.x2n) v(vdd) v(xcol.row3) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) v(xcol.row1) v(xcol.row2) v(key0) v(key1) v(key2) i(vsupply) i(vrowsupply)
 stop when v(xcol.row3) > 0.6
-tran 1n 24u 0 5n
+tran 1n 24u
 let lclk = v(lclk)
 let rst = v(xcol.rst)
 let up = v(up)

@@ -6,10 +6,7 @@
 * against 380 s with gear on KLU, which column_word's 30 minutes need. No column deck runs .noise.
 * reltol = 2e-3: a 3 us cut of the chopped column took 6.4 minutes against 8.0 with the default, with the same
 * votes and dV to 0.1 uV.
-* xmu = 0.49 damps the trapezoidal rule slightly. Each deck limits its step to 5 ns, and with the undamped rule
-* the faulted readout's model run rang on clock_gen's stiff nodes through those long steps and stopped with
-* 'timestep too small' at the next CLK edge.
-.option rshunt=1e10 klu method=trap reltol=2e-3 xmu=0.49
+.option rshunt=1e10 klu method=trap reltol=2e-3
 * vdd feeds the column's own circuits, vddr the row drivers, which 16 columns share.
 vss vss 0 0
 vsupply vdd 0 {vdd}

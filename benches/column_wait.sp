@@ -20,7 +20,7 @@ save v(vdd) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) 
 * The run ends at row 1's decision, about 8.9 us. Row 2 is selected only after row 1's own 6.5 us wait, which
 * would take the run past its time limit and show nothing new. Row 1 is released at about 8.35 us.
 stop when time > 8.45u when v(xcol.rst) > 1.0
-tran 1n 24u 0 5n
+tran 1n 24u
 
 let lclk = v(lclk)
 let rst = v(xcol.rst)

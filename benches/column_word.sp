@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(kv) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) v(xcol.row1) v(xcol.row2) v(xcol.row3) v(xcol.row4) v(xcol.row5) v(xcol.row6) v(xcol.row7) v(xcol.row8) v(xcol.row9) v(xcol.row10) v(xcol.row11) v(xcol.row12) v(xcol.row13) v(xcol.row14) v(xcol.row15) v(xcol.row16) v(xcol.row17) v(xcol.row18) v(xcol.row19) v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14) v(key15) v(key16) v(key17) v(key18) v(key19)
 stop when v(kv) > 0.6
-tran 1n 40u 0 5n
+tran 1n 40u
 let lclk = v(lclk)
 let rst = v(xcol.rst)
 let up = v(up)

@@ -256,15 +256,15 @@ A 5 ns step limit alone passed the column bench at tt and column_word (same vote
 the model bench's transistor run with the planted readout fault stopped with 'timestep too small' at 1.15 us, at a
 CLK rise in the wake-up. Over the three 5 ns steps before it, clock_gen's p2_late and the gate that it drives
 alternated by 7 mV from point to point, which is the trapezoidal rule ringing on a stiff node. With xmu = 0.49,
-which damps that ringing by 4% a step, the same run passed. The column decks now run xmu = 0.49 with a 5 ns step
-limit (``tran 1n 24u 0 5n``). On the whole column bench at tt this took 41951 iterations against 47571 and 218
-against 239 CPU-seconds (both decks side by side), with the same votes, bits and cycles of all three cells at CHOP
-high and low, and dV moved by at most 0.20 uV. The faulted model run kept its votes (the 2 mV cell in 8 periods,
-the 0.05 mV cell read wrong after 21), and the column bench at ss_cold and ff_hot passed in both CHOP modes. The
-model bench at ss_cold and ff_hot gave 0.87 and 0.88% unstable bits and 0 and 2 cycles of the 0.05 mV cell's
-agreement, as in the README.
-column_word was run once with the 5 ns limit alone, before the damping was added, and not again. With 12% fewer
-iterations its 22.3 minutes in the last clean CI run should come to about 20, so its time limit is 30 minutes again.
+which damps that ringing by 4% a step, the same run passed. On the whole column bench at tt the damped rule with a
+5 ns step limit took 41951 iterations against 47571 and 218 against 239 CPU-seconds, with the same votes, bits and
+cycles of all three cells at CHOP high and low and dV within 0.20 uV, and the column bench at ss_cold and ff_hot
+passed in both modes on aecbcb9's front end.
+
+The CI run of 8f42d35, with the repaired and redrawn front end, then stopped the column bench at ff_hot with
+'timestep too small' at 2.3 us, in the 2 mV cell's conversion. The long steps are not robust, whatever their gain,
+so the column decks are back on the 1 ns step limit and the undamped trapezoidal rule that every CI run before
+them passed with. That CI run took 15.2 minutes in all, with column_word at 9.2 minutes, so the 12% was not needed.
 
 The powerdown bench steps at 0.2 ns through 3 us. A 1 ns step cut its run at tt from 232 to 71 CPU-seconds, but
 clock_gen's current rose from 4.27 to 6.46 nA and the total from 9.38 to 11.57 nA, because the running CLK's

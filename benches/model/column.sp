@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xcol.xro.x1p) v(xcol.xro.x1n) v(xcol.xro.x2p) v(xcol.xro.x2n) v(lclk) v(xcol.rst) v(up) v(dn) v(en_in) v(spl) v(snl) v(xcol.row0) v(xcol.row1) v(xcol.row2) v(key0) v(key1)
 stop when v(xcol.row2) > 0.6
-tran 1n 9u 0 5n
+tran 1n 9u
 let lclk = v(lclk)
 let rst = v(xcol.rst)
 let up = v(up)
