@@ -12,7 +12,8 @@ in parallel, one row at a time, and the whole key is rebuilt within 132.5 us of 
 
 Figures below name the run that made them and whether they come from the extracted layout (gm_fc and int1 drawn
 and extracted, the other blocks schematics with estimated wire loads), the schematic, or the Python model. "CI run"
-is the ``signoff run`` of every configuration that ``.ci/run`` made on revision e19796e in a clean clone.
+is the ``signoff run`` of every configuration that ``.ci/run`` made on revision 05ca141 in a clean clone, whose
+circuits, benches and scripts are those of this revision.
 
 Block diagram
 -------------
@@ -96,11 +97,8 @@ Modelled die with every column on                 29.75 us  model, ``tests/cases
 Results
 -------
 
-Minimum, typical and maximum over the corners tt, ss_cold and ff_hot, with CHOP high unless a row says otherwise.
-The circuit figures come from the CI run on e19796e, the offset bench's measured again from its traces by the
-``benches/offset_post.py`` of 48b51e1, which the present script has not repeated; the model's (run "model") come
-from ``signoff sim signoff/bridgekey.toml model`` at each corner on b30d9e6, which differs from e19796e only in
-how the model takes the bridge cells' drift. A single typical value was judged at typical alone, as its row in
+Minimum, typical and maximum over the corners tt, ss_cold and ff_hot, with CHOP high unless a row says otherwise,
+from the CI run. A single typical value was judged at typical alone, as its row in
 ``signoff/bridgekey.limits.toml`` or ``signoff/bridgekey.toml`` says. The flow's slack and power come from its own
 slow and fast corners.
 
@@ -112,35 +110,38 @@ Periods to decision, slower 0.5 mV cell             10    11    12    cycles  ex
 Enable to the first correct bit, 2 mV cell          1.85  1.85  1.90  us      extracted column
 Wrong bits, whole column of 20 cells                      0                   extracted column_word
 Wrong bits, column bench's cells, CHOP low                0                   extracted column
-Active power, one readout and its column            0.69  0.87  1.07  mW      extracted column
-Power-down current, one readout and its column      0.001 0.009 0.298 uA      schematic powerdown
-Residual offset sigma, 30 samples at tt                   30.2        uV      extracted offset
-Residual offset mean, same samples                        +12.1       uV      extracted offset
-Residual offset over bridge sigma, same samples           0.014               extracted offset
+Active power, one readout and its column            0.69  0.88  1.08  mW      extracted column
+Power-down current, one readout and its column      0.001 0.009 0.299 uA      schematic powerdown
+Saturation margin, Gm and int1 (vds - vdsat)        61.8  68.2  77.5  mV      extracted headroom
+Saturation margin at ss, 85 C and 1.08 V                  61.1        mV      extracted headroom
+Residual offset sigma, 30 samples at tt                   11.5        uV      extracted offset
+Residual offset mean, same samples                        +0.7        uV      extracted offset
+Residual offset over bridge sigma, same samples           0.004               extracted offset
 Chop phases, break before make                      0.25  0.33  0.51  ns      schematic chopper
 Chop toggle after the CLK rise                      0.59  0.81  1.21  ns      schematic chopper
-int1 phase margin                                   80.5  84.5  88.3  deg     extracted frontend_loops
-int1 output common-mode phase margin                58.2  60.7  60.7  deg     extracted frontend_loops
-Gm common-mode phase margin                         67.1  72.0  73.6  deg     extracted frontend_loops
+int1 phase margin                                   78.9  82.9  86.6  deg     extracted frontend_loops
+int1 output common-mode phase margin                51.6  55.1  58.5  deg     extracted frontend_loops
+Gm common-mode phase margin                         63.9  65.8  68.9  deg     extracted frontend_loops
 int2 phase margin                                   70.4  73.3  79.3  deg     schematic int2_loops
 int2 output common-mode phase margin                79.4  79.6  81.3  deg     schematic int2_loops
-Full scale u_fs, chopped                            4.76  5.31  6.39  mV      extracted model
-X1 step of one DAC pulse b1                         90.1  109.0 129.2 mV      extracted model
-Comparator threshold Vq                             19.5  22.5  26.5  mV      schematic model
-Input-referred white noise (estimate)               16.4  16.7  19.0  nV/rtHz extracted model
-Input-referred noise at 1 kHz, CHOP high (estimate) 45.6  46.3  46.5  nV/rtHz extracted model
-Input-referred noise at 1 kHz, CHOP low (estimate)  121   127   142   nV/rtHz extracted model
-Chopped Gm residual drift, 85 C and 1.32 V, rms     1.61  1.65  2.31  uV      extracted model
-Unstable bits, mean of 100 modelled dies            0.87  0.96  0.96  %       model     model
-Unstable bits, 90th-percentile die                  1.25  1.88  1.88  %       model     model
-Unstable bits, worst modelled die                   1.88  2.50  2.50  %       model     model
+Full scale u_fs, chopped                            4.85  5.40  6.40  mV      extracted model
+X1 step of one DAC pulse b1                         90.5  109.7 130.0 mV      extracted model
+Comparator threshold Vq                             19.5  23.5  28.5  mV      schematic model
+Input-referred white noise (estimate)               18.0  18.6  21.1  nV/rtHz extracted model
+Input-referred noise at 1 kHz, CHOP high (estimate) 46.2  47.0  47.5  nV/rtHz extracted model
+Input-referred noise at 1 kHz, CHOP low (estimate)  184   192   214   nV/rtHz extracted model
+Chopped residual of the model's copies, sigma       10.2  10.4  10.5  uV      extracted model
+Chopped residual drift, 85 C and 1.08 V, rms        3.07  3.09  3.14  uV      extracted model
+Unstable bits, mean of 100 modelled dies            0.81  0.92  0.94  %       model     model
+Unstable bits, 90th-percentile die                  1.56  1.56  1.56  %       model     model
+Unstable bits, worst modelled die                   2.19  2.81  2.81  %       model     model
 Dies with 10 or more unstable bits                  0     0     0     %       model     model
-Unstable bits with CHOP low, mean of 100 dies       2.71  2.78  2.79  %       model     model
-Dies with 10 or more unstable bits, CHOP low        36    36    40    %       model     model
-Bits read differently with CHOP high and low        5.39  5.71  6.07  %       model     model
+Unstable bits with CHOP low, mean of 100 dies       3.73  3.73  4.06  %       model     model
+Dies with 10 or more unstable bits, CHOP low        75    75    80    %       model     model
+Bits read differently with CHOP high and low        5.32  5.62  5.97  %       model     model
 Model against transistors, 2 mV cell                0     0     0     cycles  model     model
-Model against transistors, 0.05 mV cell             0     1     2     cycles  model     model
-Mean periods per bit over the array                 7.71  8.07  8.83  cycles  model     model
+Model against transistors, 0.05 mV cell             0     0     1     cycles  model     model
+Mean periods per bit over the array                 7.78  8.19  8.88  cycles  model     model
 Wake-up to a valid key, longest conversions               132.5       us      RTL       logic
 Routing violations of the control logic                   0                   OpenROAD  flow
 Setup slack, slow and fast corners, 5% derate       8.16        9.37  ns      OpenROAD  flow
@@ -151,18 +152,29 @@ Logic power, worse corner, 16 columns                           2.02  mW      Op
 The unstable-bit count is an estimate: the model's noise comes from .noise of the converting front end, because
 ngspice has no periodic noise analysis and its devices are silent in transient, and its flicker part is integrated
 from 1/(10 years). With CHOP high the Gm's own flicker is left out of that spectrum, and the columns take the
-residual offset of 24 chopped Gm copies. Each corner's figure is the mean over 100 modelled dies, each enrolled at
-27 C and 1.2 V and evaluated 100 times at each of 0 C and 85 C with 1.08 V and 1.32 V. The design notes give its
-sources and its sensitivity to the flicker's lowest frequency. The highest mean, 0.96% at tt, lies close to the
-1% of the project row.
+residual offset of 24 chopped copies of the input chopper, the Gm, the output chopper and int1, each with its own
+mismatch. Each corner's figure is the mean over 100 modelled dies, each enrolled at 27 C and 1.2 V and evaluated 100
+times at each of 0 C and 85 C with 1.08 V and 1.32 V. The design notes give its sources and its sensitivity to the
+flicker's lowest frequency.
 
-A drift run of the whole chopped readout outside CI (schematic front end, 6 dies) moved the residual of 4 of them
-by -85 to -116 uV at 85 C and 1.08 V, which the model's Gm copies do not see, so the unstable bits above are
-optimistic at that limit until its cause is found (design notes).
+The residual's drift outside CI (``make drift``, schematic, 30 dies) is 0.5 to 2.6 uV rms from 27 C and 1.2 V to
+the four temperature and supply limits, and the model's copies give 0.7 to 3.1 uV rms there, so the model sees the
+whole chopped residual.
 
-The chopped Gm's residual offset in the offset bench (30 uV sigma, extracted front end) is larger than that of the
-model's copies (9.2 uV at tt), which feed a 0 V virtual ground and so leave out int1 and what its own offset
-makes through the Gm's output capacitance at each toggle, the likely rest; that part was not simulated apart.
+CHOP low is a test mode and lies outside the specification's 3% unstable bits: its Gm keeps the offset and flicker
+of loads of W/L 4, which the Gm's headroom at 1.08 V needs, and the model gives 3.7 to 4.1%. A key enrolled with CHOP
+low must be rebuilt with CHOP low.
+
+The input chopper recharges about 0.7 pF of Gm gate a side from the bridge at every toggle. It costs the following,
+and moves no sign:
+
+================================================ ============ ============ =============================
+Figure at tt                                     CHOP high    CHOP low     Run
+================================================ ============ ============ =============================
+dV of the +0.5 mV test cell at the sense nodes   0.487 mV     0.503 mV     extracted column, CI run
+Periods of the 0.5 mV test cells                 11           10           extracted column, CI run
+Periods of the 2 mV test cell                    5            5            extracted column, CI run
+================================================ ============ ============ =============================
 
 Bridge cell and entropy
 -----------------------
@@ -174,18 +186,19 @@ NMOS pass gates. With the column source's 250 uA the bridge output sigma is:
 Run                                               Sigma   Source
 ================================================= ======= ==================================================
 Bridge cell alone, 300 samples at tt              2.65 mV schematic, ``make mismatch`` (design notes)
-Bridge cell from its column source, 30 samples    3.10 mV schematic, CI run (bridge_cell)
-Bridge output in the offset bench, 30 samples     2.15 mV schematic cell, CI run (offset)
-Model bench bridge copies at tt, 160 cells        2.61 mV schematic cell, model run on b30d9e6
+Bridge cell from its column source, 30 samples    2.36 mV schematic, CI run (bridge_cell)
+Bridge output in the offset bench, 30 samples     2.98 mV schematic cell, CI run (offset)
+Model bench bridge copies at tt, 160 cells        2.56 mV schematic cell, CI run (model)
 ================================================= ======= ==================================================
 
-The chopped readout's residual offset sigma is 30.2 uV over the same 30 samples (extracted front end), or 0.014 of
+The chopped readout's residual offset sigma is 11.5 uV over the same 30 samples (extracted front end), or 0.0039 of
 the bridge sigma, against the specification's 0.35. Unchopped it was 0.395 mV, or 0.136 (CI run on 99cdc2b).
 
 The kit's mismatch model of rppd varies sheet resistance, width and length, but not the temperature coefficient,
 so the bridge's own drift that the model bench simulates is a lower bound. Its 160 bridge copies at the five
 conditions change their dV over the bridge voltage almost wholly by a scale that every cell shares (0.8% at 85 C and
-1.32 V at tt), which moves no sign, and by 0.31 uV rms of their own.
+1.32 V at tt in a model run on b30d9e6), which moves no sign, and by 0.12 to 0.30 uV rms of their own over the four
+limits (CI run).
 
 Area
 ----
@@ -210,7 +223,7 @@ add under 50 um2 at that ratio, within the rounding of the estimate.
 Energy of one key rebuild
 -------------------------
 
-A rebuild draws the readouts' and columns' power, 16 times 0.87 mW at tt (column bench, extracted), and the
+A rebuild draws the readouts' and columns' power, 16 times 0.88 mW at tt (column bench, extracted), and the
 logic's 2.02 mW (flow's power report at the worse of slow and fast, with OpenSTA's default activity). The modelled
 die of ``tests/cases/logic/all.txt``, every column on, rebuilds in 29.75 us, so one key takes 0.48 uJ. The longest
 rebuild, every cell at 128 periods, takes 132.5 us and 2.1 uJ. The bias source and the clock are the

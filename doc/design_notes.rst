@@ -702,7 +702,7 @@ left for its cascodes, and int1's tail none for itself. The repair, in order of 
   its gm falls by about 4% in weak inversion, and the input chopper swaps a third less gate.
 
 With these sizes every listed device keeps at least 61 mV (``signoff sim ... headroom`` at each corner on the
-extracted gm_fc and int1, this revision):
+extracted gm_fc and int1, as in the CI run on 05ca141):
 
 ============================ ============ ============================= ================================
 Condition                    Smallest     Device                        Summing nodes against vcmg

@@ -224,7 +224,8 @@ except where a row names the extracted layout of gm_fc and int1.
      - Serious
      - Loads of W/L 4, CMFB sense gates behind the output chopper, a reference of its own for the summing nodes
        (vcmg, 0.51 VDD from bias_gen), low-overdrive cascodes with retuned bias diodes, an 80 um2 input pair, and
-       int1's CMFB pair three times wider. Every listed device keeps XXHEADROOM.
+       int1's CMFB pair three times wider. Every listed device keeps at least 61 mV at the three corners and at ss,
+       85 C and 1.08 V on the extraction (CI run on 05ca141), and 53 mV at every crossing (schematic).
      - ``headroom`` bench: rows headroom (at least 50 mV at every corner, zero input and full scale) and
        headroom_ss_hot (ss, 85 C, 1.08 V); ``make crossings`` (headroom at every crossing).
    * - C2
@@ -248,7 +249,11 @@ except where a row names the extracted layout of gm_fc and int1.
      - CI took 1911 s in a clean run and 2356 s at the landing; column_word alone 1336 s, and the readout fault's
        serial rerun of the model bench 333 s.
      - Serious
-     - XXCI
+     - The steps were counted first: the clock edges hold 83% of the Newton iterations, and no single event
+       dominates them. The model bench runs its five conditions side by side in folders of their own, the CHOP-low
+       column row comes first among the project's rows, and column_word's limit is 30 minutes again. A 5 ns step
+       limit saved 12% but stopped the column bench at ff_hot, so the column decks kept their options. The CI run
+       on 05ca141 took 15.3 minutes on 8 cores, column_word 10.2 minutes of it. column_word was not split.
      - CI wall time printed by ``.ci/run``; the README's run-time table.
    * - C5
      - Seed 4 read +6.7 uV where its vote-free X1 slope gives -31 uV: a DN pulse fell between the two final X1
@@ -262,7 +267,8 @@ except where a row names the extracted layout of gm_fc and int1.
      - The input chopper swaps about 1 pF of Gm gate a side, a switched-capacitor load on the bridge: the cells
        read 4.5% lower at the sense nodes with CHOP high and u_fs rose by 20%.
      - Minor
-     - The input pair is 80 um2 a side instead of 120 (its offset and flicker are chopped). The datasheet states
+     - The input pair is 80 um2 a side instead of 120 (its offset and flicker are chopped). The cells now read 3%
+       lower with CHOP high (0.487 against 0.503 mV at tt) and take 11 periods instead of 10; the datasheet states
        the cost.
      - ``column`` bench with CHOP high and low (dV of each cell); datasheet.
    * - C7
@@ -294,10 +300,13 @@ except where a row names the extracted layout of gm_fc and int1.
    * - H4
      - The copies with int1 lengthen the model bench, whose rerun for the readout fault is serial.
      - Minor
-     - XXH4
+     - The copies start from one copy's operating point and are released at once; they add 21 to 38 s a
+       condition, and the conditions run side by side. The model bench took 5.3 to 5.5 minutes in the CI run on
+       05ca141 and the fault stage 2.5 minutes.
      - CI wall time; the model bench's time in the README.
    * - H5
      - Loads of higher gm could take CHOP low over the specification's 3%.
      - Minor
-     - XXH5
+     - With loads of W/L 4, CHOP low gives 3.7 to 4.1% (CI run on 05ca141). The datasheet states that CHOP low
+       is a test mode outside the specification's 3%. A lower fold current was not tried.
      - ``model`` bench, CHOP low figures printed; datasheet.

@@ -307,7 +307,7 @@ def offset_histogram(run, out):
     left.hist(offsets, bins=bins, density=True, histtype="stepfilled", alpha=0.4,
               label=f"{len(offsets)} samples, extracted\nfront end, {offset_sigma:.1f} uV")
     left.hist(copies, bins=bins, density=True, histtype="step", linewidth=1.5,
-              label=f"{len(copies)} chopped Gm copies,\nextracted Gm, {copies_sigma:.1f} uV")
+              label=f"{len(copies)} chopped front-end copies,\nextracted Gm and int1, {copies_sigma:.1f} uV")
     left.set_title("Chopped readout's residual offset at tt", fontsize=10)
     left.set_xlabel("input-referred residual offset (uV)")
     left.set_ylabel("density (1/uV)")
@@ -329,7 +329,7 @@ def offset_histogram(run, out):
     save(plot, out / "offset_histogram.png")
 
     return (f"offset_histogram: residual sigma {offset_sigma:.2f} uV (mean {offsets.mean():+.2f} uV) over "
-            f"{len(offsets)} samples, model Gm copies {copies_sigma:.2f} uV (mean {copies.mean():+.2f} uV) over "
+            f"{len(offsets)} samples, model front-end copies {copies_sigma:.2f} uV (mean {copies.mean():+.2f} uV) over "
             f"{len(copies)}, bridge sigma {samples_bridge_sigma:.4f} mV over {len(bridges)} samples, "
             f"model bridge sigma {bridge_sigma:.4f} mV")
 

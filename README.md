@@ -29,18 +29,14 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
 
 ## Results
 
-The circuit figures below come from the `signoff run` that `.ci/run` made on revision e19796e in a clean clone; the
-offset bench's were measured again from that run's traces by the `benches/offset_post.py` of 48b51e1. The present
-script, which fits X1's ramp apart from the DAC pulses' own steps, has not read those traces again (design notes).
-The model's figures come from `signoff sim signoff/bridgekey.toml model` at each corner on revision b30d9e6, which
-differs from e19796e only in how the model takes the bridge cells' drift (design notes); the CI run on e19796e
-missed the row unstable_bits_chopped there with 1.07% at ff_hot. gm_fc and int1 are drawn, and every bench that
-holds them simulates their extracted layout (capacitance only); the other blocks are schematics with estimated
-wire loads. Model figures come from `bridgekey/model.py` with the figures of block simulations at each corner, and
-its noise is an estimate from .noise. Every figure is taken with CHOP high unless it says otherwise. The worst
-value is over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full
-list of rows and their state is in `signoff/` and `signoff/pending`, and `doc/datasheet.rst` gives the minimum and
-maximum of each.
+Every figure below comes from the `signoff run` that `.ci/run` made on revision 05ca141 in a clean clone, whose
+circuits, benches and scripts are those of this revision (the commits after it change documents only). gm_fc and
+int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
+blocks are schematics with estimated wire loads. Model figures come from `bridgekey/model.py` with the figures of
+block simulations at each corner, and its noise is an estimate from .noise. Every figure is taken with CHOP high
+unless it says otherwise. The worst value is over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and
+ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in `signoff/` and `signoff/pending`, and
+`doc/datasheet.rst` gives the minimum and maximum of each.
 
 | Figure | tt | Worst, corner | Limit | Bench |
 |---|---|---|---|---|
@@ -49,30 +45,32 @@ maximum of each.
 | Enable to the first correct bit, 2 mV cell | 1.85 us | 1.90 us, ff_hot | 5 us | `column` |
 | Wrong bits, whole column of 20 cells | 0 | | 0 | `column_word` (tt only) |
 | Wrong bits of the column bench's cells, CHOP low | 0 | | 0 | `column` (tt only) |
-| Active power, one readout and its column | 0.87 mW | | 2 mW | `column` (tt only) |
+| Active power, one readout and its column | 0.88 mW | | 2 mW | `column` (tt only) |
 | Power-down current, one readout and its column | 0.009 uA | 0.30 uA, ff_hot | 1 uA | `powerdown` (schematic) |
 | UP and DN held low in power-down | yes | yes | yes | `powerdown` (schematic) |
-| Chopped readout's residual offset, sigma of 30 samples | 30.2 uV | | | `offset` |
-| The same, mean | +12.1 uV | | | `offset` |
-| Bridge output sigma, same samples | 2.15 mV | | | `offset` |
-| Residual offset over bridge sigma | 0.014 | | 0.35 | `offset` |
-| Bridge cell sigma, 30 samples | 3.10 mV | | | `bridge_cell` (schematic) |
+| Saturation margin of the Gm's and int1's sources, cascodes, pairs and CMFB devices | 68.2 mV | 61.8 mV, ss_cold | at least 50 mV (project) | `headroom` |
+| The same at ss, 85 C and 1.08 V | | 61.1 mV | at least 50 mV (project) | `headroom` |
+| Chopped readout's residual offset, sigma of 30 samples | 11.5 uV | | 20 uV (project) | `offset` |
+| The same, mean | +0.7 uV | | | `offset` |
+| Bridge output sigma, same samples | 2.98 mV | | | `offset` |
+| Residual offset over bridge sigma | 0.0039 | | 0.35 | `offset` |
+| Bridge cell sigma, 30 samples | 2.36 mV | | | `bridge_cell` (schematic) |
 | Chop phases' break before make | 0.33 ns | 0.25 ns, ff_hot | at least 0.1 ns | `chopper` (schematic) |
 | Chop toggle after the CLK rise | 0.81 ns | 1.21 ns, ss_cold | 2 ns | `chopper` (schematic) |
-| int1 phase margin | 84.5 deg | 80.5 deg, ff_hot | 55 deg | `frontend_loops` |
-| int1 output common-mode phase margin | 60.7 deg | 58.2 deg, ss_cold | 45 deg | `frontend_loops` |
-| Gm common-mode phase margin | 72.0 deg | 67.1 deg, ss_cold | 45 deg | `frontend_loops` |
+| int1 phase margin | 82.9 deg | 78.9 deg, ff_hot | 55 deg | `frontend_loops` |
+| int1 output common-mode phase margin | 55.1 deg | 51.6 deg, ff_hot | 45 deg | `frontend_loops` |
+| Gm common-mode phase margin | 65.8 deg | 63.9 deg, ff_hot | 45 deg | `frontend_loops` |
 | int2 phase margin | 73.3 deg | 70.4 deg, ff_hot | 55 deg | `int2_loops` (schematic) |
 | int2 output common-mode phase margin | 79.6 deg | 79.4 deg, ss_cold | 45 deg | `int2_loops` (schematic) |
-| Unstable bits, mean of 100 dies, 100 evaluations at each limit after enrolment at 27 C and 1.2 V | 0.96% | 0.96%, tt | 3%, 1% (project), 1.5% at tt (stretch) | `model` (model) |
-| The same, 90th-percentile die and worst die | 1.88%, 2.50% | 1.88%, tt, 2.50%, tt and ff_hot | | `model` (model) |
+| Unstable bits, mean of 100 dies, 100 evaluations at each limit after enrolment at 27 C and 1.2 V | 0.92% | 0.94%, ff_hot | 3%, 1% (project), 1.5% at tt (stretch) | `model` (model) |
+| The same, 90th-percentile die and worst die | 1.56%, 2.81% | 1.56%, 2.81%, tt | | `model` (model) |
 | Dies with 10 or more unstable bits | 0% | 0% | 5% (project) | `model` (model) |
-| Unstable bits with CHOP low, mean and dies with 10 or more | 2.78%, 36% | 2.79%, 40%, ff_hot | | `model` (model) |
-| Bits that read differently with CHOP high and low | 5.7% | 6.1%, ff_hot | | `model` (model) |
+| Unstable bits with CHOP low, mean and dies with 10 or more | 3.73%, 75% | 4.06%, 80%, ff_hot | outside the 3% of the specification | `model` (model) |
+| Bits that read differently with CHOP high and low | 5.6% | 6.0%, ff_hot | | `model` (model) |
 | Model against transistors, cycles of a 2 mV cell | 0 | 0 | 2 | `model` |
-| Model against transistors, cycles of a 0.05 mV cell | 1 | 2, ff_hot | 4 (project) | `model` |
+| Model against transistors, cycles of a 0.05 mV cell | 0 | 1, ss_cold and ff_hot | 4 (project) | `model` |
 | Model against transistors, largest gap of the running sums of decisions | 1 | 1 | 2 (project) | `model` |
-| Mean cycles per bit over the array | 8.07 | 8.83, ff_hot | 64 (stretch) | `model` (model) |
+| Mean cycles per bit over the array | 8.19 | 8.88, ff_hot | 64 (stretch) | `model` (model) |
 | Failed checks of the logic testbench around the model | 0 | | 0 | `logic` (RTL in Icarus) |
 | Unknown outputs after reset | 0 | | 0 | `logic` (RTL in Icarus) |
 | Wake-up to a valid key, every cell at its longest conversion | 132.5 us | | 150 us | `logic` (RTL in Icarus) |
@@ -81,77 +79,70 @@ maximum of each.
 | Hold slack at slow and at fast, 5% derate | 0.296 ns, 0.081 ns | | 0 ns | `flow` (OpenROAD) |
 
 The Gm is chopped once a clock period, and the integrators are released at a falling edge, where int2 samples and
-the comparators fire, so the Gm's offset charge on X1 is zero at every sample (design notes, "Chop timing"). The
-readout's residual offset falls from 0.395 mV (sigma, unchopped, CI run on 99cdc2b) to 30 uV, and the model's
-unstable bits from 2.5 to 2.7% to the figures above. The drift of the Gm's residual over the four temperature and supply
-limits, from the model bench's 24 chopped Gm copies, is 0.9 to 4.2 uV rms; those copies hold the Gm and its choppers
-into a 0 V virtual ground, so their residual (9.2 uV sigma at tt) leaves out int1 and what its own offset makes
-through the Gm's output capacitance, the likely rest of the offset bench's 30 uV, which was not simulated apart. The chopped Gm loses gain at each
-toggle, so u_fs is 5.3 mV at tt against 4.4 mV unchopped, and a 0.5 mV cell takes one period more.
+the comparators fire, so the Gm's offset charge on X1 is zero at every sample (design notes, "Chop timing"). Every
+current source, cascode, input pair and CMFB device of the Gm and int1 keeps at least 50 mV above saturation at
+every corner, at ss with 85 C and 1.08 V, and at every crossing of the ranges (design notes, "Headroom of the Gm and
+int1"). The summing nodes take a reference of their own, vcmg at 0.51 VDD, and the Gm's common-mode sense reads them
+behind the output chopper, so the Gm's chopped outputs carry 14 to 20 fF a side instead of 115 fF (an AC drive of
+the extracted gm_fc at tt, design notes) and int1's own offset no longer leaks through them. The readout's residual
+offset is 11.5 uV sigma (0.395 mV unchopped, CI run on 99cdc2b). The model's chopped copies, which hold the input
+chopper, the Gm, the output chopper and int1, give 10.2 to 10.5 uV sigma over the corners and drift by 0.7 to 3.1 uV
+rms at the four limits. A drift run of the whole readout outside CI (`make drift`, schematic, 30 dies) gives 8.9 uV
+sigma at 27 C and 1.2 V and 0.5 to 2.6 uV rms of drift at the limits (design notes, "Residual drift of the whole
+readout").
 
-Open: a drift run of the whole chopped readout (offset bench, schematic front end, 8 dies at tt and 6 at each
-limit, outside CI) moved the residual of 4 of the 6 dies by -85 to -116 uV at 85 C and 1.08 V, while the other
-three limits moved it by 6 to 7 uV rms. The model's chopped Gm copies do not see this, so the model's unstable
-bits above are optimistic until its cause is found. It stands in `signoff/pending` (design notes, "Residual drift
-of the whole readout").
+CHOP low is a test mode. Its Gm keeps the offset and flicker of loads of W/L 4, which the headroom needs, and it
+gives 3.7 to 4.1% unstable bits, over the specification's 3%. Every row is judged with CHOP high. The input chopper
+recharges the Gm's gates from the bridge at every toggle, so the test cells read 3% lower at the sense nodes with
+CHOP high (0.487 against 0.503 mV at tt), u_fs is 5.4 mV at tt, and a 0.5 mV cell takes 11 periods instead of 10.
 
 The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
-measure +1.93, +0.48 and -0.48 mV there through the input chopper (0.46 mV at ss_cold, 0.48 mV at ff_hot). The
+measure +1.96, +0.49 and -0.49 mV there through the input chopper (0.47 mV at ss_cold, 0.48 mV at ff_hot). The
 power figure covers the column's own supply and 1/16 of the row drivers' supply. The flow's power report puts the
 whole control logic at 2.02 mW at its fast corner with OpenSTA's default activity, or 126 uW a column, beside the
-0.87 mW of each readout and its column. The extracted netlist draws its mismatch in another order than the
+0.88 mW of each readout and its column. The extracted netlist draws its mismatch in another order than the
 schematic, so the 30 offset samples are other dies than the schematic's seeds 1 to 30, and thirty samples give a
-sigma only to about a fifth: the bridge sigma of these 30 (2.15 mV) lies below the 2.65 to 2.81 mV of the mismatch
-record. That record (`make mismatch`, schematic, before the Gm's loads changed to W/L 0.5 and before chopping,
-120 loop samples and 300 bridge cells) gave an unchopped offset sigma of 0.481 mV and a ratio of 0.171; it was not
-rerun for the chopped readout, whose drift record here is a shorter run of 8 dies at tt and 6 at the four limits
-(design notes). Every block's shortest bench was run at the crossings of the ranges (`doc/crossings.rst`) before
-the loads changed; of the chopped readout only the `chopper` bench has been run there.
+sigma only to about a fifth. The last whole mismatch record (`make mismatch`, schematic, before chopping, 120 loop
+samples and 300 bridge cells) gave an unchopped offset sigma of 0.481 mV and a ratio of 0.171. Every block's
+shortest bench was run at the crossings of the ranges on this front end (`doc/crossings.rst`), and every row was
+met there.
 
 ### Drawn cells
 
 `layout/frontend.py` draws the Gm and the first integrator from the kit's PCells. `signoff/frontend.toml` checks
 them with the kit's DRC deck, LVS and a capacitance extraction, and holds int1_pm on that extraction; in the CI run
-both cells had no DRC error, matched their schematics, and int1_pm was 80.5 to 88.3 deg over the corners. The
-Gm's loads are 1.4/2.8 um since the model's unstable-bit count missed its limit with 2.8/1.4 um loads
-(`doc/design_notes.rst`).
+both cells had no DRC error, matched their schematics, and int1_pm was 78.9 to 86.6 deg over the corners.
 
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
-| gm_fc | 40.1 x 77.7 um | 3114 um2 | 305 fF |
-| int1 | 78.0 x 46.8 um | 3653 um2 | 150 fF |
+| gm_fc | 40.1 x 77.7 um | 3114 um2 | 281 fF |
+| int1 | 78.0 x 46.8 um | 3653 um2 | 169 fF |
 
 ![gm_fc (left) and int1 (right)](doc/layout_frontend.png)
 
 ### Run times
 
-Each bench's time in the CI run on e19796e, on 8 cores shared by up to 8 runs at once and, at a low priority, by a
-mismatch run and the chopper's crossings outside CI. The whole of `.ci/run` took 44.7 minutes, against the
-30-minute aim: column_word alone takes 30 minutes, and the planted faults, which run after every row, 8.4.
+The whole of `.ci/run` took 15.3 minutes on 8 cores in the CI run on 05ca141, against the aim of 25 minutes: 0.7
+for the set-up, the tests and the drawing, 12.2 for the rows and 2.5 for the planted faults. Each bench's time a run there, with
+up to eight runs at once:
 
-The last column gives single runs at tt made with `signoff sim` on this revision, and on aecbcb9 where the bench
-did not change, on a machine shared with about ten other ngspice runs, whose load moves a run's time by up to half
-(the design notes compare Newton iterations instead).
+| Bench | Time a run |
+|---|---|
+| `column_word` | 10.2 min |
+| `column` | 2.6 min, and 3.9 min with CHOP low |
+| `model` | 5.3 to 5.5 min, on up to three cores |
+| `flow` | 5.0 min, on four threads |
+| `offset` | 1.0 to 1.3 min a sample, 30 samples |
+| `powerdown` | 2.2 to 2.3 min |
+| `chopper` | 1.6 to 2.2 min |
+| `logic` | 20 s |
+| `frontend_loops`, `int2_loops`, `headroom`, `bridge_cell` | under 10 s |
 
-| Bench | CI run on e19796e | Single run at tt |
-|---|---|---|
-| `column_word` | 29.7 min | 14.0 min, with the 5 ns step before the damping was added |
-| `column` | 7.5 min, and 8.2 min with CHOP low | 4.4 min, both CHOP modes side by side (3.6 and 3.3 min a run at ss_cold and ff_hot) |
-| `model` | 14.2 to 14.4 min | 3.4 min, held to three cores |
-| `flow` | 12 min | |
-| `offset` | 2.8 to 4.3 min a sample, 30 samples | 1.6 min a sample (aecbcb9) |
-| `powerdown` | 6.3 to 6.5 min | 4.0 min (aecbcb9) |
-| `chopper` | 5.6 to 5.7 min | |
-| `logic` | 1 min | |
-| `frontend_loops`, `int2_loops`, `bridge_cell` | under 15 s | |
-
-The sign-off runs its benches in the order of the rows, so the model and flow benches start only once the offset
-samples have been handed out, and the runs of the project's own rows come after those of the locked rows, the
-CHOP-low column first. The planted faults run after every row, and the model fault reruns the model bench,
-which is why that fault is judged at typical alone. The model bench starts its transistor cut and its loop deck
-first, one ngspice thread each, then its five conditions' block simulations, side by side while cores are idle and
-one at a time while they are not. The model's two CHOP modes and their comparison run in three processes while the
-transistor cut finishes, so in the fault stage the rerun lasts about as long as the faulted transistor cut.
+The sign-off runs its benches in the order of the rows, and the runs of the project's own rows come after those of
+the locked rows, the CHOP-low column first. The planted faults run after every row, and the model fault reruns the
+model bench, which is why that fault is judged at typical alone. The model bench starts its transistor cut and its
+loop deck first, one ngspice thread each, then its five conditions' block simulations, side by side while cores
+are idle and one at a time while they are not.
 
 ## Using it
 
@@ -169,8 +160,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is li
   `make layout-png` redraws `doc/layout_frontend.png`.
 - `make column-wait` runs the case of a column that stops early and waits 128 periods in reset (outside CI).
 - `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges,
-  and `make mismatch` the offset record over 120 samples, the extreme corners and the temperature and supply limits
-  (both outside CI, recorded in `doc/crossings.rst` and `doc/design_notes.rst`).
+  `make mismatch` the offset record over 120 samples, the extreme corners and the temperature and supply limits, and
+  `make drift` its drift part alone, 30 dies at 27 C and 1.2 V and at the four limits (all outside CI, recorded in
+  `doc/crossings.rst` and `doc/design_notes.rst`).
 - `make loop` prints the behavioural loop's state bounds and stop figures.
 - `make flow` takes the control logic through the kit's stock OpenROAD flow into `build/flow/`, and `make
   flow-figures` prints its routing violations, slacks and power (the sign-off's `flow` bench).
