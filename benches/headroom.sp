@@ -24,7 +24,7 @@ vrow row 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 20meg
 xbias vdd vss ibias en enb igm iint1 iint2 idac icol vcm vqh vql vcmg bias_gen
-rint2 iint2 vdd 10k
+rint2 iint2 vdd 10k                ; int2 is not held, so its bias line sinks into 10 kohm
 xsrc vdd vss top icol en enb column_source
 xcell top spl snl row vss bridge_cell dl={dl}
 rch1 ch1_src ch1 100

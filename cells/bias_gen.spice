@@ -17,7 +17,7 @@ xmo5 icol ibias s5 vss sg13_lv_nmos w=4u l=2u              ; 10 uA to column_sou
 xso5 s5 en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * common-mode and threshold divider
-xsdt vdd enb dt vdd sg13_lv_pmos w=2u l=0.13u           ; top cut-off, a few ohm against 62 kohm
+xsdt vdd enb dt vdd sg13_lv_pmos w=2u l=0.13u           ; top cut-off, a few ohm against 59 kohm
 xrt dt vcmg vss rhigh w=0.5u l=18.04u                   ; 58.75 kohm, so the divider stays 120 kohm
 xrg vcmg vqh vss rhigh w=0.5u l=1.059u                  ; 3.75 kohm: vcmg = 0.51 VDD for the summing nodes, 62.5 mV above vcm at 1.2 V
 xrh vqh vcm vss rhigh w=0.5u l=0.673u                   ; 2.5 kohm: vqh = vcm + 25 mV at 10 uA

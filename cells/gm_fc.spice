@@ -11,7 +11,7 @@ xmcb bcb bcb bcx vss sg13_lv_nmos w=8u l=2u ng=4          ; wide, so the common-
 xmcx bcx en vss vss sg13_lv_nmos w=2u l=0.13u             ; power-down cut
 xmcd bcb enb vss vss sg13_lv_nmos w=0.5u l=0.13u          ; pull-down in power-down
 xmpw bcn igm vdd vdd sg13_lv_pmos w=5u l=2u               ; 2.5 uA into the cascode bias
-xmwt bcn bcn bwb vss sg13_lv_nmos w=0.5u l=2.7u           ; weak, puts the fold nodes 70 to 80 mV above the sinks' saturation
+xmwt bcn bcn bwb vss sg13_lv_nmos w=0.5u l=2.7u           ; weak, puts the fold nodes 65 to 80 mV above the sinks' saturation
 xmwb bwb bn bwx vss sg13_lv_nmos w=6.67u l=10u            ; twice a sink's width for its current, so in triode
 xmwx bwx en vss vss sg13_lv_nmos w=2u l=0.13u             ; power-down cut
 xmpk bp bp vdd vdd sg13_lv_pmos w=1u l=2.5u               ; weak diode, shares the PMOS stack between the loads and the p-cascodes

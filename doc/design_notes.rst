@@ -687,7 +687,7 @@ left for its cascodes, and int1's tail none for itself. The repair, in order of 
   of the folded cascode at 1.08 V: 0.55 V holds the sinks and cascodes below and leaves 0.53 V for the loads and
   p-cascodes above. The DAC dumps its idle current into vcmg too, so its source and sink see one drain voltage.
 - The cascodes run at low overdrive (NMOS 8/1 um and PMOS 8/0.5 um, two fingers each with the drain between them),
-  and their bias diodes were retuned: xmwt 0.5/2.7 um sets the fold nodes 70 to 80 mV above the sinks' saturation,
+  and their bias diodes were retuned: xmwt 0.5/2.7 um sets the fold nodes 65 to 80 mV above the sinks' saturation,
   and xmpk 1/2.5 um shares the PMOS stack between the loads and the p-cascodes. xmnk, which feeds xmpk, is now a copy of the CMFB tail's diode,
   whose saturation voltage is 0.15 V against a sink's 0.25 V at 85 C.
 - The CMFB sense pair reads the summing nodes behind the output chopper. Their common mode is the same, and they do
