@@ -265,6 +265,8 @@ The CI run of 8f42d35, with the repaired and redrawn front end, then stopped the
 'timestep too small' at 2.3 us, in the 2 mV cell's conversion. The long steps are not robust, whatever their gain,
 so the column decks are back on the 1 ns step limit and the undamped trapezoidal rule that every CI run before
 them passed with. That CI run took 15.2 minutes in all, with column_word at 9.2 minutes, so the 12% was not needed.
+Before that, xtrtol = 2 with the 5 ns limit was tried on column_word at tt (scratch run on 831cbe0's circuit) and
+stopped with 'timestep too small' at 8.15 us.
 
 The powerdown bench steps at 0.2 ns through 3 us. A 1 ns step cut its run at tt from 232 to 71 CPU-seconds, but
 clock_gen's current rose from 4.27 to 6.46 nA and the total from 9.38 to 11.57 nA, because the running CLK's
@@ -397,6 +399,9 @@ well taps surround each matched group. These failures were met on the way to a c
   1.35 pF, and holds no block but the drawn two.
 - Six bias resistors and capacitors added to frontend_loops took names (cref3 to cref6) that the deck already used,
   and ngspice refused the whole deck. They are now rmir and cmir.
+- In the redraw with the 80 um2 input pair the tail risers moved in to the outer tail strips and missed the
+  dummies' gate bars, so the dummies' gates floated and LVS found two unmatched gate nets and a split tail. The
+  risers now run over the dummies' gates, where they meet the bars and the tail tracks.
 - The planted circuit fault typed one of int1's Miller capacitors small in ``cells/int1.spice``. With int1 drawn,
   every bench simulates its extraction, so a schematic edit no longer reaches the simulation and the fault could
   not be caught. The circuit fault now types one of int2's Miller capacitors 6 um a side instead of 16 um, which
@@ -764,6 +769,11 @@ model's random stream, which runs differently once the copies' offsets change.
 In a run of the model bench at tt beside the same bench without int1, on the same loaded machine, the copies took
 21 to 38 s a condition against 16 to 33 s, 132 against 108 s in all. The whole bench took 7.8 against 8.0 minutes,
 which the transistor cut of the column sets, and 641 against 606 CPU-seconds.
+
+In the CI run on 05ca141, with the extracted gm_fc and int1 and the 80 um2 input pair, the copies give 10.2 to
+10.5 uV sigma over the three corners and drift by 0.7 to 3.1 uV rms at the four limits, and the offset bench gives
+11.5 uV over its 30 samples, 1.1 times the copies' 10.4 uV at tt. The unstable bits are 0.92, 0.81 and 0.94% at
+tt, ss_cold and ff_hot, with no die at 10 or more.
 
 Residual drift of the whole readout
 -----------------------------------
