@@ -13,7 +13,8 @@ in parallel, one row at a time, and the whole key is rebuilt within 132.5 us of 
 Figures below name the run that made them and whether they come from the extracted layout (gm_fc and int1 drawn
 and extracted, the other blocks schematics with estimated wire loads), the schematic, or the Python model. "CI run"
 is the ``signoff run`` of every configuration that ``.ci/run`` made on revision 05ca141 in a clean clone, whose
-circuits, benches and scripts are those of this revision.
+circuits, benches and scripts are those of this revision but for comments and a plot's label; the CI run on
+5934036 gave the same figures.
 
 Block diagram
 -------------

@@ -30,7 +30,8 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
 ## Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made on revision 05ca141 in a clean clone, whose
-circuits, benches and scripts are those of this revision (the commits after it change documents only). gm_fc and
+circuits, benches and scripts are those of this revision (the commits after it change documents, comments and a
+plot's label only). gm_fc and
 int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
 blocks are schematics with estimated wire loads. Model figures come from `bridgekey/model.py` with the figures of
 block simulations at each corner, and its noise is an estimate from .noise. Every figure is taken with CHOP high
@@ -122,20 +123,21 @@ both cells had no DRC error, matched their schematics, and int1_pm was 78.9 to 8
 
 ### Run times
 
-The whole of `.ci/run` took 15.3 minutes on 8 cores in the CI run on 05ca141, against the aim of 25 minutes: 0.7
-for the set-up, the tests and the drawing, 12.2 for the rows and 2.5 for the planted faults. Each bench's time a run there, with
-up to eight runs at once:
+The whole of `.ci/run` took 15.3 minutes and 104 CPU-minutes on 8 cores in the CI run on 5934036, against the aim
+of 25 minutes and 200 CPU-minutes: 0.6 for the set-up, the tests and the drawing, 12.1 for the rows and 2.7 for the
+planted faults. Its figures equal those of the run on 05ca141 above, since the commits between the two change documents, comments
+and a plot's label only. Each bench's time a run there, with up to eight runs at once:
 
 | Bench | Time a run |
 |---|---|
-| `column_word` | 10.2 min |
-| `column` | 2.6 min, and 3.9 min with CHOP low |
-| `model` | 5.3 to 5.5 min, on up to three cores |
-| `flow` | 5.0 min, on four threads |
+| `column_word` | 10.5 min |
+| `column` | 2.5 to 2.6 min, and 3.8 min with CHOP low |
+| `model` | 5.2 to 5.3 min, on up to three cores |
+| `flow` | 4.9 min, on four threads |
 | `offset` | 1.0 to 1.3 min a sample, 30 samples |
-| `powerdown` | 2.2 to 2.3 min |
-| `chopper` | 1.6 to 2.2 min |
-| `logic` | 20 s |
+| `powerdown` | 2.1 to 2.3 min |
+| `chopper` | 1.7 to 2.1 min |
+| `logic` | 21 s |
 | `frontend_loops`, `int2_loops`, `headroom`, `bridge_cell` | under 10 s |
 
 The sign-off runs its benches in the order of the rows, and the runs of the project's own rows come after those of
