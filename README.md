@@ -31,13 +31,12 @@ simulated wherever they appear. The conversion control is synthesisable SystemVe
 
 Every figure below comes from the `signoff run` that `.ci/run` made on revision 05ca141 in a clean clone, whose
 circuits, benches and scripts are those of this revision (the commits after it change documents, comments and a
-plot's label only). gm_fc and
-int1 are drawn, and every bench that holds them simulates their extracted layout (capacitance only); the other
-blocks are schematics with estimated wire loads. Model figures come from `bridgekey/model.py` with the figures of
-block simulations at each corner, and its noise is an estimate from .noise. Every figure is taken with CHOP high
-unless it says otherwise. The worst value is over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and
-ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in `signoff/` and `signoff/pending`, and
-`doc/datasheet.rst` gives the minimum and maximum of each.
+plot's label only). gm_fc and int1 are drawn, and every bench that holds them simulates their extracted layout
+(capacitance only); the other blocks are schematics with estimated wire loads. Model figures come from
+`bridgekey/model.py` with the figures of block simulations at each corner, and its noise is an estimate from .noise.
+Every figure is taken with CHOP high unless it says otherwise. The worst value is over the corners tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 85 C). The full list of rows and their state is in `signoff/` and
+`signoff/pending`, and `doc/datasheet.rst` gives the minimum and maximum of each.
 
 | Figure | tt | Worst, corner | Limit | Bench |
 |---|---|---|---|---|
