@@ -122,9 +122,9 @@ def collect(show, netlist, schematics):
     for cell, named in NAMED.items():
         simulated = devices(netlist, cell)
         groups = fingers(named, devices(os.path.join(schematics, f"{cell}.spice"), cell), simulated)
+        used = {device: simulated[device] for group in groups.values() for device in group}
         for copy in COPIES:
-            used = {device for group in groups.values() for device in group}
-            values = margins(table, copy, INSTANCES[cell], {device: simulated[device] for device in used})
+            values = margins(table, copy, INSTANCES[cell], used)
             rows += [(copy, cell, name, min(values[device] for device in group)) for name, group in groups.items()]
     return rows
 

@@ -374,8 +374,10 @@ Layout of the front end
 
 ``layout/frontend.py`` draws gm_fc and int1 from the kit's PCells (``make layout``). The Gm's input pair is a
 two-row common centroid of 10 um fingers (ABAB over BABA, two fingers a unit) with a dummy at each end tied to the
-tail. Its sinks are a 2 x 3 array (ABB over BAA), and the PMOS loads share one diffusion with their supply strip
-in the middle, with the cascodes mirrored on either side. int1's input pair is ABBA in one row, and its C1, Miller
+tail. Its sinks are a 2 x 3 array (ABB over BAA). Each PMOS load is two 2 um fingers around its own supply strip,
+and the two loads, their cascodes and the NMOS cascodes are mirrored about the cell's axis, A beside B, not
+interdigitated; with CHOP high their offset is chopped, and their matching stays with the review's layout items L1 to
+L5. int1's input pair is ABBA in one row, its CMFB pair three units mirrored about the axis, and its C1, Miller
 capacitors and nulling resistors are mirrored about the cell's axis, as are SUMP/SUMN and X1P/X1N. Substrate and
 well taps surround each matched group. These failures were met on the way to a clean DRC and LVS:
 
@@ -719,7 +721,8 @@ ss, 85 C, 1.08 V             61.1 mV      Gm NMOS cascode xmc1          -2 mV
 ============================ ============ ============================= ================================
 
 The output chopper drops 1.2 to 4.4 mV at full scale with its NMOS switches at vcmg. The Gm's output capacitance on
-its chopped side, from an AC drive of the extracted gm_fc's output with the chopper taken out (scratch deck at tt),
+its chopped side, from an AC drive of the extracted gm_fc's output with the chopper taken out (scratch deck at tt,
+on the gm_fc drawn in fed9c5a with the 120 um2 pair; the later 80 um2 pair leaves the output nodes as they are),
 is 14 fF at 10 MHz and 20 fF at 20 MHz, against 115 fF before, with 0.3 to 1 uS in phase.
 
 Residual of the copies with int1

@@ -111,7 +111,9 @@ met there.
 
 `layout/frontend.py` draws the Gm and the first integrator from the kit's PCells. `signoff/frontend.toml` checks
 them with the kit's DRC deck, LVS and a capacitance extraction, and holds int1_pm on that extraction; in the CI run
-both cells had no DRC error, matched their schematics, and int1_pm was 78.9 to 86.6 deg over the corners.
+both cells had no DRC error, matched their schematics, and int1_pm was 78.9 to 86.6 deg over the corners. The Gm's
+loads and cascodes are mirrored about the cell's axis but not interdigitated, which matters only with CHOP low
+(design notes, "Layout of the front end").
 
 | Cell | Size | Area | Extracted wiring |
 |---|---|---|---|
