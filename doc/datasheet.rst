@@ -51,7 +51,8 @@ Pins
 Pin        Dir    Description
 ========== ====== ===============================================================================
 VDD, VSS   supply 1.08 to 1.32 V
-IBIAS      in     10 uA sunk into an NMOS diode; the system's bias source is enabled with EN
+IBIAS      in     10 uA into each column's readout, sunk into that readout's own NMOS diode (16 inputs, 160 uA
+                  for the macro); the system's bias source is enabled with EN
 CLK        in     20 MHz, 50% duty
 EN         in     high wakes the macro and starts a rebuild; must be low while VDD ramps
 CHOP       in     latched when EN rises; high chops the Gm (tie high in use), low holds both choppers straight
@@ -62,15 +63,15 @@ KEY_VALID  out    high once all 320 bits are written, until EN falls
 Operating conditions
 --------------------
 
-===================== =============== =================================================================
-Parameter             Range           Note
-===================== =============== =================================================================
-Supply VDD            1.08 to 1.32 V  corners ss_cold at 1.08 V, tt at 1.2 V, ff_hot at 1.32 V
-Junction temperature  0 to 85 C       ss_cold at 0 C, ff_hot at 85 C
-CLK                   20 MHz          50% duty, from the system
-IBIAS                 10 uA           sunk by the macro; 20 Mohm and 0.5 pF source on every bench
-Bridge voltage        0.27 to 0.32 V  set by the column source; sense common mode 0.15 to 0.19 V
-===================== =============== =================================================================
+===================== ===================== ========================================================================
+Parameter             Range                 Note
+===================== ===================== ========================================================================
+Supply VDD            1.08 to 1.32 V        corners ss_cold at 1.08 V, tt at 1.2 V, ff_hot at 1.32 V
+Junction temperature  0 to 85 C             ss_cold at 0 C, ff_hot at 85 C
+CLK                   20 MHz                50% duty, from the system
+IBIAS                 10 uA for each column sunk by that column's readout; 20 Mohm and 0.5 pF source on every bench
+Bridge voltage        0.27 to 0.32 V        set by the column source; sense common mode 0.15 to 0.19 V
+===================== ===================== ========================================================================
 
 Operation
 ---------
@@ -193,7 +194,9 @@ Model bench bridge copies at tt, 160 cells        2.56 mV schematic cell, CI run
 ================================================= ======= ==================================================
 
 The chopped readout's residual offset sigma is 11.5 uV over the same 30 samples (extracted front end), or 0.0039 of
-the bridge sigma, against the specification's 0.35. Unchopped it was 0.395 mV, or 0.136 (CI run on 99cdc2b).
+the bridge sigma, against the specification's 0.35. With CHOP low the Gm's own offset stays in the key: 0.47 mV
+sigma at tt over the model bench's 24 copies of the extracted front end, or 0.18 of that bench's bridge sigma of
+2.56 mV (CI run on 8441697, whose circuits are those of this revision; 24 samples give a sigma only to about 15%).
 
 The kit's mismatch model of rppd varies sheet resistance, width and length, but not the temperature coefficient,
 so the bridge's own drift that the model bench simulates is a lower bound. Its 160 bridge copies at the five

@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 by hand and with small loop models, and ran no circuit simulation. A second review of the plan added cases S1 to S3,
 and a review of the first cut, which ran the benches, added F1 to F6. The review of the built macro and of the
 chopped Gm's plan added M1 to M4, N1, P3, P4 and P5, and the review of the chopped Gm and of its repair plan
-added C1 to C7 and H1 to H5. Each row gives the failing case, its severity,
+added C1 to C7 and H1 to H5. A review of the documents added D1. Each row gives the failing case, its severity,
 the fix (or the reason for none), and the test or run that covers it. "Open" would mean that the covering run is not
 part of the project yet, and no row is open now. Figures in the table come from ngspice runs of the schematics,
 except where a row names the extracted layout of gm_fc and int1.
@@ -310,3 +310,8 @@ except where a row names the extracted layout of gm_fc and int1.
      - With loads of W/L 4, CHOP low gives 3.7 to 4.1% (CI run on 05ca141). The datasheet states that CHOP low
        is a test mode outside the specification's 3%. A lower fold current was not tried.
      - ``model`` bench, CHOP low figures printed; datasheet.
+   * - D1
+     - Documents gave IBIAS as one 10 uA input and quoted an older Gm's unchopped offset.
+     - Minor
+     - IBIAS is 10 uA for each column; the CHOP-low offset is the model bench's.
+     - README and datasheet.

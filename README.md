@@ -9,7 +9,8 @@ column stops as soon as the sign of its double sum is certain, so a strong cell 
 Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rhigh resistors and cap_cmim
 capacitors. The Gm and the first integrator are drawn by a short klayout.db script, and their extraction is
 simulated wherever they appear. The conversion control is synthesisable SystemVerilog. The supply is 1.08 to
-1.32 V, the junction temperature 0 to 85 C, and the 20 MHz clock and the 10 uA bias current come from the system.
+1.32 V, the junction temperature 0 to 85 C, and the 20 MHz clock and a 10 uA bias current for each column come from
+the system.
 
 ```
  IBIAS  CLK  EN                                                     KEY[319:0]  KEY_VALID
@@ -85,14 +86,15 @@ every corner, at ss with 85 C and 1.08 V, and at every crossing of the ranges (d
 int1"). The summing nodes take a reference of their own, vcmg at 0.51 VDD, and the Gm's common-mode sense reads them
 behind the output chopper, so the Gm's chopped outputs carry 14 to 20 fF a side instead of 115 fF (an AC drive of
 the extracted gm_fc at tt, design notes) and int1's own offset no longer leaks through them. The readout's residual
-offset is 11.5 uV sigma (0.395 mV unchopped, CI run on 99cdc2b). The model's chopped copies, which hold the input
-chopper, the Gm, the output chopper and int1, give 10.2 to 10.5 uV sigma over the corners and drift by 0.7 to 3.1 uV
-rms at the four limits. A drift run of the whole readout outside CI (`make drift`, schematic, 30 dies) gives 8.9 uV
+offset is 11.5 uV sigma. The model's chopped copies, which hold the input chopper, the Gm, the output chopper and
+int1, give 10.2 to 10.5 uV sigma over the corners and drift by 0.7 to 3.1 uV rms at the four limits. A drift run of the whole readout outside CI (`make drift`, schematic, 30 dies) gives 8.9 uV
 sigma at 27 C and 1.2 V and 0.5 to 2.6 uV rms of drift at the limits (design notes, "Residual drift of the whole
 readout").
 
 CHOP low is a test mode. Its Gm keeps the offset and flicker of loads of W/L 4, which the headroom needs, and it
-gives 3.7 to 4.1% unstable bits, over the specification's 3%. Every row is judged with CHOP high. The input chopper
+gives 3.7 to 4.1% unstable bits, over the specification's 3%. The Gm's own offset, which CHOP low leaves in the
+key, is 0.47 mV sigma at tt over the model bench's 24 copies of the extracted front end, or 0.18 of that bench's
+bridge sigma (CI run on 8441697; 24 samples give a sigma only to about 15%). Every row is judged with CHOP high. The input chopper
 recharges the Gm's gates from the bridge at every toggle, so the test cells read 3% lower at the sense nodes with
 CHOP high (0.487 against 0.503 mV at tt), u_fs is 5.4 mV at tt, and a 0.5 mV cell takes 11 periods instead of 10.
 
@@ -102,10 +104,10 @@ power figure covers the column's own supply and 1/16 of the row drivers' supply.
 whole control logic at 2.02 mW at its fast corner with OpenSTA's default activity, or 126 uW a column, beside the
 0.88 mW of each readout and its column. The extracted netlist draws its mismatch in another order than the
 schematic, so the 30 offset samples are other dies than the schematic's seeds 1 to 30, and thirty samples give a
-sigma only to about a fifth. The last whole mismatch record (`make mismatch`, schematic, before chopping, 120 loop
-samples and 300 bridge cells) gave an unchopped offset sigma of 0.481 mV and a ratio of 0.171. Every block's
-shortest bench was run at the crossings of the ranges on this front end (`doc/crossings.rst`), and every row was
-met there.
+sigma only to about a fifth. The last whole mismatch record (`make mismatch`, schematic, before chopping and before
+the headroom repair, 120 loop samples and 300 bridge cells) gave an unchopped offset sigma of 0.481 mV and a ratio
+of 0.171. Every block's shortest bench was run at the crossings of the ranges on this front end
+(`doc/crossings.rst`), and every row was met there.
 
 ### Drawn cells
 
