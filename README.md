@@ -87,16 +87,17 @@ int1"). The summing nodes take a reference of their own, vcmg at 0.51 VDD, and t
 behind the output chopper, so the Gm's chopped outputs carry 14 to 20 fF a side instead of 115 fF (an AC drive of
 the extracted gm_fc at tt, design notes) and int1's own offset no longer leaks through them. The readout's residual
 offset is 11.5 uV sigma. The model's chopped copies, which hold the input chopper, the Gm, the output chopper and
-int1, give 10.2 to 10.5 uV sigma over the corners and drift by 0.7 to 3.1 uV rms at the four limits. A drift run of the whole readout outside CI (`make drift`, schematic, 30 dies) gives 8.9 uV
-sigma at 27 C and 1.2 V and 0.5 to 2.6 uV rms of drift at the limits (design notes, "Residual drift of the whole
-readout").
+int1, give 10.2 to 10.5 uV sigma over the corners and drift by 0.7 to 3.1 uV rms at the four limits. A drift run of
+the whole readout outside CI (`make drift`, schematic, 30 dies) gives 8.9 uV sigma at 27 C and 1.2 V and 0.5 to
+2.6 uV rms of drift at the limits (design notes, "Residual drift of the whole readout").
 
 CHOP low is a test mode. Its Gm keeps the offset and flicker of loads of W/L 4, which the headroom needs, and it
 gives 3.7 to 4.1% unstable bits, over the specification's 3%. The Gm's own offset, which CHOP low leaves in the
 key, is 0.47 mV sigma at tt over the model bench's 24 copies of the extracted front end, or 0.18 of that bench's
-bridge sigma (CI run on 8441697; 24 samples give a sigma only to about 15%). Every row is judged with CHOP high. The input chopper
-recharges the Gm's gates from the bridge at every toggle, so the test cells read 3% lower at the sense nodes with
-CHOP high (0.487 against 0.503 mV at tt), u_fs is 5.4 mV at tt, and a 0.5 mV cell takes 11 periods instead of 10.
+bridge sigma (CI run on 8441697; 24 samples give a sigma only to about 15%). Every row is judged with CHOP high.
+The input chopper recharges the Gm's gates from the bridge at every toggle, so the test cells read 3% lower at the
+sense nodes with CHOP high (0.487 against 0.503 mV at tt), u_fs is 5.4 mV at tt, and a 0.5 mV cell takes 11
+periods instead of 10.
 
 The test cells are sized at tt, where the column source gives the highest bridge voltage among these corners, and
 measure +1.96, +0.49 and -0.49 mV there through the input chopper (0.47 mV at ss_cold, 0.48 mV at ff_hot). The
