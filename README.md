@@ -127,22 +127,26 @@ loads and cascodes are mirrored about the cell's axis but not interdigitated, wh
 
 ### Run times
 
-The whole of `.ci/run` took 15.3 minutes and 104 CPU-minutes on 8 cores in the CI run on 5934036, against the aim
-of 25 minutes and 200 CPU-minutes: 0.6 for the set-up, the tests and the drawing, 12.1 for the rows and 2.7 for the
-planted faults. Its figures equal those of the run on 05ca141 above, since the commits between the two change documents, comments
-and a plot's label only. Each bench's time a run there, with up to eight runs at once:
+The whole of `.ci/run` took 9.1 minutes and 62 CPU-minutes on 8 cores in the CI run on f7d6b13 (wall and CPU time
+from `/usr/bin/time` around `.ci/run`), against the aim of 25 minutes and 200 CPU-minutes: 0.3 for the set-up, the
+tests and the drawing, 7.3 for the rows and 1.5 for the planted faults. The commits since 05ca141 change
+documents, comments and a plot's label only, and the figures of this run's report that were compared with those
+above (phase margins, headroom, power, power-down current, offset, slack, cycles and unstable bits) are equal. Each
+bench's time a run there, with up to eight runs at once, from the first to the last file written in its run folder:
 
 | Bench | Time a run |
 |---|---|
-| `column_word` | 10.5 min |
-| `column` | 2.5 to 2.6 min, and 3.8 min with CHOP low |
-| `model` | 5.2 to 5.3 min, on up to three cores |
-| `flow` | 4.9 min, on four threads |
-| `offset` | 1.0 to 1.3 min a sample, 30 samples |
-| `powerdown` | 2.1 to 2.3 min |
-| `chopper` | 1.7 to 2.1 min |
-| `logic` | 21 s |
+| `column_word` | 6.1 min |
+| `column` | 1.5 to 1.6 min, and 2.3 min with CHOP low |
+| `model` | 3.2 to 3.3 min, on up to three cores |
+| `flow` | 3.1 min, on four threads |
+| `offset` | 0.6 to 0.9 min a sample, 30 samples |
+| `powerdown` | 1.2 to 1.3 min |
+| `chopper` | 1.0 to 1.2 min |
+| `logic` | 11 s |
 | `frontend_loops`, `int2_loops`, `headroom`, `bridge_cell` | under 10 s |
+
+The same benches and circuits took 15.3 minutes and 104 CPU-minutes in the CI run on 5934036.
 
 The sign-off runs its benches in the order of the rows, and the runs of the project's own rows come after those of
 the locked rows, the CHOP-low column first. The planted faults run after every row, and the model fault reruns the
